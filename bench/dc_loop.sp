@@ -1,0 +1,49 @@
+* dc_loop : offset-cancellation loop gain at an average photocurrent
+* ----------------------------------------------------------------------------
+* dc_loop.sp : offset loop gain and phase margin
+* ----------------------------------------------------------------------------
+* The blocks are connected as in the top level, with a differential
+* voltage injection between the post-amplifier outputs and the loop's
+* sense inputs. The sense inputs are high-impedance RC filters, so the
+* injection point needs no correction. The low range serves iph_ua above 10.
+
+.include ../cells/postamp.spice
+.include lib/photodiode.spice
+
+.param vdd    = 1.8
+.param iph_ua = 0
+.param low    = {iph_ua > 10 ? 1 : 0}
+
+vdd     vdd 0 {vdd}
+vlow    low_range 0 {low * vdd}
+vrx     rx_en 0 {vdd}
+
+* receiver, sense path broken
+xbias   vdd 0 rx_en ib_tia ib_post ib_loop ib_det                     bias
+xtia    vdd 0 in in_rep pd_bias tia_p tia_n low_range rx_en ib_tia    tia
+xpost   vdd 0 tia_p tia_n outn outp ib_post rx_en                     postamp
+xloop   vdd 0 sense_p sense_n in in_rep low_range rx_en ib_loop       offset_loop
+xdet    vdd 0 pd_bias light_raw ib_det                                light_detector
+cload_p outp 0 50f
+cload_n outn 0 50f
+
+* injection
+vinj_p  sense_p outp dc 0 ac 0.5
+vinj_n  sense_n outn dc 0 ac -0.5
+
+* photodiode at its average current
+xpd     in pd_bias jk ja photodiode
+iph     jk ja {iph_ua * 1u}
+
+.control
+ac dec 40 100 100meg
+let loop_gain = -(v(outp) - v(outn)) / (v(sense_p) - v(sense_n))
+let gain_db = vdb(loop_gain)
+let phase_deg = cph(loop_gain) * 180 / pi
+meas ac f_unity when gain_db = 0 fall=1
+meas ac phase_unity find phase_deg at=f_unity
+let pm_deg = 180 + phase_unity
+let f_unity_khz = f_unity / 1e3
+print pm_deg f_unity_khz
+.endc
+.end

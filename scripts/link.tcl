@@ -1,0 +1,109 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# link.tcl : wake-up times and received bits of the link bench
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] prbs.tcl]
+
+namespace eval link {
+    variable steps 32
+}
+
+proc link::first_after {times after} {
+    foreach time $times {
+        if {$time >= $after} {
+            return $time
+        }
+    }
+    return ""
+}
+
+# Bits sent from start + k*ui, compared with the sign of the output sampled
+# at start + k*ui + delay. Only the first period of bits whose sample lies
+# after valid (the rise of light) counts. A fixed-phase sampler is assumed,
+# so the best delay over max_delay is taken once for the whole period.
+proc link::bits_correct {times values start ui valid period max_delay} {
+    variable steps
+    set first [expr {int(ceil(($valid - $start) / $ui))}]
+    set bits [prbs::prbs7 [expr {$first + $period + int(ceil($max_delay / $ui)) + 1}]]
+    set step [expr {$ui / $steps}]
+    set best 0
+    for {set index 0} {$index * $step < $max_delay} {incr index} {
+        set delay [expr {$index * $step}]
+        set correct 0
+        for {set bit $first} {$bit < $first + $period} {incr bit} {
+            set time [expr {$start + $bit * $ui + $delay}]
+            if {$time > [lindex $times end]} {
+                error "the record ends before bit $bit of the checked period"
+            }
+            set sent [lindex $bits $bit]
+            set received [expr {[wave::at $times $values $time] > 0}]
+            incr correct [expr {$sent == $received}]
+        }
+        set best [expr {max($best, $correct)}]
+    }
+    return $best
+}
+
+proc link::main {arguments} {
+    set options [dict create -ui 4e-9 -start "" -light_off "" -vdd "" -period 127 -max_delay 3]
+    set path [lindex $arguments 0]
+    foreach {key value} [lrange $arguments 1 end] {
+        if {![dict exists $options $key]} {
+            error "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    foreach key {-start -light_off -vdd} {
+        if {[dict get $options $key] eq ""} {
+            error "usage: link.tcl FILE -start SECONDS -light_off SECONDS -vdd VOLTS ?-ui SECONDS?"
+        }
+    }
+    set ui [dict get $options -ui]
+    set start [dict get $options -start]
+    set light_off [dict get $options -light_off]
+    set half [expr {[dict get $options -vdd] / 2.0}]
+
+    set table [wave::read $path]
+    set times [wave::column $table time]
+    set vdiff [wave::column $table vdiff]
+    foreach name {light_raw rx_en light} {
+        set edges($name) [wave::rises $times [wave::column $table $name] $half]
+    }
+
+    # wake-up times from the start of light
+    foreach name {light_raw rx_en light} {
+        set edge [first_after $edges($name) $start]
+        if {$edge eq ""} {
+            puts "$name never rose after the light came on"
+            set delay($name) -1
+        } else {
+            set delay($name) [expr {($edge - $start) * 1e6}]
+        }
+        puts [format "t_%s_us = %.4f" $name $delay($name)]
+    }
+
+    set wakeups 0
+    foreach edge $edges(rx_en) {
+        incr wakeups [expr {$edge >= $light_off}]
+    }
+    puts "rx_en_rises = [llength $edges(rx_en)]"
+    puts "dark_wakeups = $wakeups"
+
+    set valid [first_after $edges(light) $start]
+    if {$valid eq "" || $valid >= $light_off} {
+        set correct 0
+    } else {
+        set correct [bits_correct $times $vdiff $start $ui $valid [dict get $options -period] \
+                         [expr {[dict get $options -max_delay] * $ui}]]
+    }
+    puts "bits_correct = $correct"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {link::main $argv} message]} {
+        puts stderr "link.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# all.tcl : runs every test file and totals the results
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+set passed 0
+set failed 0
+set listed {}
+
+foreach path [lsort [glob -directory $here *.test]] {
+    set status [catch {exec tclsh $path 2>@1} output]
+    puts $output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        puts "[file tail $path]: no tcltest summary, counted as one failure"
+        incr failed
+        continue
+    }
+    incr passed $pass
+    incr failed $fail
+    if {$skip > 0} {
+        puts "[file tail $path]: $skip skipped tests counted as failures"
+        incr failed $skip
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

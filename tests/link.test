@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# link.test : wake-up times and bit count of the link bench
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here synth.tcl]
+
+set ui        4e-9
+set start     1e-6
+set vdd       1.8
+set bits      [prbs::prbs7 600]
+set record    [file join [temporaryDirectory] link_record.txt]
+set script    [file join $here .. scripts link.tcl]
+
+# Light from start for 600 bits, light_raw after 0.5 us, rx_en after 1 us,
+# light after the given time; received data as sent unless changed.
+proc link_record {light_at {overrides {}} {amplitude 0.3} {rx_en_points ""}} {
+    global ui start vdd bits record
+    set data [synth::nrz $bits $start $ui $amplitude 2e-9 0.5e-9 0 $overrides]
+    set light_off [expr {$start + 600 * $ui}]
+    if {$rx_en_points eq ""} {
+        set rx_en_points [synth::step $vdd [expr {$start + 1e-6}] [expr {$light_off + 0.5e-6}]]
+    }
+    synth::write $record [list vdiff $data \
+                              light_raw [synth::step $vdd [expr {$start + 0.5e-6}] [expr {$light_off + 0.2e-6}]] \
+                              rx_en $rx_en_points \
+                              light [synth::step $vdd $light_at [expr {$light_off + 0.5e-6}]]]
+    return [exec tclsh $::script $record -start $start -light_off $light_off -vdd $vdd]
+}
+
+proc figure {text name} {
+    regexp "$name = (\\S+)" $text -> value
+    return $value
+}
+
+# clean link
+test link-clean {every bit of the period after light is correct} -body {
+    figure [link_record [expr {$start + 1.2e-6}]] bits_correct
+} -result 127
+
+test link-times {wake-up times count from the start of light} -body {
+    set text [link_record [expr {$start + 1.2e-6}]]
+    set times {}
+    foreach name {t_light_raw_us t_rx_en_us t_light_us} {
+        lappend times [format %.3f [figure $text $name]]
+    }
+    lappend times [figure $text rx_en_rises]
+} -result {0.500 1.000 1.200 1}
+
+# errors after and before light rises
+test link-errors-counted {three flipped bits inside the checked period} -body {
+    set first [expr {int(ceil(1.2e-6 / $ui))}]
+    set overrides [dict create]
+    foreach index [list [expr {$first + 3}] [expr {$first + 60}] [expr {$first + 126}]] {
+        dict set overrides $index [expr {[lindex $bits $index] ? -0.3 : 0.3}]
+    }
+    figure [link_record [expr {$start + 1.2e-6}] $overrides] bits_correct
+} -result 124
+
+test link-errors-outside {flipped bits before light and after the period do not count} -body {
+    set first [expr {int(ceil(1.2e-6 / $ui))}]
+    set overrides [dict create]
+    foreach index [list [expr {$first - 2}] [expr {$first + 128}]] {
+        dict set overrides $index [expr {[lindex $bits $index] ? -0.3 : 0.3}]
+    }
+    figure [link_record [expr {$start + 1.2e-6}] $overrides] bits_correct
+} -result 127
+
+test link-inverted {an inverted output gets no better than chance at any delay} -body {
+    expr {[figure [link_record [expr {$start + 1.2e-6}] {} -0.3] bits_correct] < 90}
+} -result 1
+
+# wake-ups in the dark
+test link-dark-wakeup {a second rx_en rise after the light goes off is counted} -body {
+    set off [expr {$start + 600 * $ui}]
+    set points [list {0.0 0.0} [list [expr {$start + 1e-6}] 0.0] [list [expr {$start + 1.0001e-6}] $vdd] \
+                    [list [expr {$off + 0.5e-6}] $vdd] [list [expr {$off + 0.5001e-6}] 0.0] \
+                    [list [expr {$off + 2e-6}] 0.0] [list [expr {$off + 2.0001e-6}] $vdd] {1.0 1.8}]
+    set text [link_record [expr {$start + 1.2e-6}] {} 0.3 $points]
+    list [figure $text rx_en_rises] [figure $text dark_wakeups]
+} -result {2 1}
+
+test link-never-valid {light that never rises gives no bits} -body {
+    figure [link_record 0.9] bits_correct
+} -result 0
+
+# bad inputs
+test link-missing {a missing record fails} -body {
+    exec tclsh $script [file join [temporaryDirectory] none.txt] -start 1e-6 -light_off 3e-6 -vdd 1.8
+} -returnCodes error -match glob -result {*missing*}
+
+test link-garbled {a garbled line fails} -body {
+    exec tclsh $script [file join $here cases garbled_wave.txt] -start 1e-6 -light_off 3e-6 -vdd 1.8
+} -returnCodes error -match glob -result {*not a number*}
+
+test link-no-column {a record without the logic columns fails} -body {
+    synth::write $record [list vdiff [synth::nrz $bits $start $ui 0.3 2e-9 0.5e-9]]
+    exec tclsh $script $record -start 1e-6 -light_off 3e-6 -vdd 1.8
+} -returnCodes error -match glob -result {*no column light_raw*}
+
+removeFile link_record.txt
+cleanupTests
