@@ -1,0 +1,34 @@
+* ----------------------------------------------------------------------------
+* postamp_cell.spice : limiting CML gain cell
+* ----------------------------------------------------------------------------
+* Inverting: outp sits at the drain of the inp device.
+
+.subckt postamp_cell vdd vss inp inn outp outn ib en
+
+* ============================================================================
+* Enable complement
+* ============================================================================
+xmpe  enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmne  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* ============================================================================
+* Tail bias
+* ============================================================================
+* The ib pins of cascaded cells are tied, so each diode takes a share of
+* the block current and the tail ratio assumes three cells on one pin.
+xmd   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmon  tg   en   ib   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmoff tg   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmt   tail tg   vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=15
+
+* ============================================================================
+* Input pair and loads
+* ============================================================================
+* Swing is tail current times load, about 0.7 V, because nfet_01v8 tops
+* out near 20 /V gm/Id and half the swing sets the gain.
+xm1   outp inp  tail vss  sky130_fd_pr__nfet_01v8 w=20   l=0.3  ad=5.8   as=5.8   pd=40.58 ps=40.58 m=4
+xm2   outn inn  tail vss  sky130_fd_pr__nfet_01v8 w=20   l=0.3  ad=5.8   as=5.8   pd=40.58 ps=40.58 m=4
+xrp   vdd  outp vss       sky130_fd_pr__res_high_po_1p41 l=1.75
+xrn   vdd  outn vss       sky130_fd_pr__res_high_po_1p41 l=1.75
+
+.ends postamp_cell
