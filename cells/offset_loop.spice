@@ -1,0 +1,117 @@
+* ----------------------------------------------------------------------------
+* offset_loop.spice : DC offset cancellation integrator and sources
+* ----------------------------------------------------------------------------
+
+.subckt offset_loop vdd vss sense_p sense_n in in_rep low_range rx_en ib
+
+* ============================================================================
+* Enables
+* ============================================================================
+xmpi  enb   rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmni  enb   rx_en     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* low range and enabled, active low
+xmpl1 lob   low_range vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpl2 lob   rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmnl1 lob   low_range nl    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmnl2 nl    rx_en     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ============================================================================
+* Bias mirrors
+* ============================================================================
+* Unit 2/4 at 0.5 uA. Long devices keep the tail to load ratio close,
+* because any error there appears as input offset.
+xmb   ib    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20
+xmt   tail  ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=1
+xmps  gp    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=1
+xmrs  gref  ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=3
+xmfs  gs    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=2
+
+* OTA load reference, parked at vdd in sleep
+xmpd  gp    gp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2
+xmpo  gp    rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ============================================================================
+* RC sense
+* ============================================================================
+* Taps at 0.975 (cascode gates) and 0.9 (pair gates) of the output level.
+xr1p  sense_p cp      vss        sky130_fd_pr__res_high_po_0p35 l=10.8
+xr2p  cp      sp      vss        sky130_fd_pr__res_high_po_0p35 l=32.3
+xr3p  sp      bp      vss        sky130_fd_pr__res_high_po_0p35 l=388
+xr1n  sense_n cn      vss        sky130_fd_pr__res_high_po_0p35 l=10.8
+xr2n  cn      sn      vss        sky130_fd_pr__res_high_po_0p35 l=32.3
+xr3n  sn      bn      vss        sky130_fd_pr__res_high_po_0p35 l=388
+* open in sleep, or the dividers draw 9 uA through the post-amplifier loads
+xmbp  bp    rx_en     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbn  bn    rx_en     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xcsp  sp      vss                sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcsn  sn      vss                sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* ============================================================================
+* Integrating OTA
+* ============================================================================
+* Rising sense_p pulls x down, which raises Ms.
+xm1   d1    sp        tail  vss  sky130_fd_pr__nfet_01v8 w=4    l=5    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xm2   d2    sn        tail  vss  sky130_fd_pr__nfet_01v8 w=4    l=5    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc1  x     cp        d1    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmc2  vdd   cn        d2    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpl  x     gp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xcint x     vss                  sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+
+* ============================================================================
+* Gate follower
+* ============================================================================
+xmf   vdd   x         gs    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ============================================================================
+* Sources Ms and Mr
+* ============================================================================
+* Source resistors halve the rise of gm with current.
+xmhs  ahs   enb       vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrss  ahs   shs       vss        sky130_fd_pr__res_high_po_0p35 l=5.4
+xms   in    gs        shs   vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
+
+xmhsl ahsl  lob       vdd   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
+xrssl ahsl  shsl      vss        sky130_fd_pr__res_high_po_1p41 l=2.2
+xmsl  in    gs        shsl  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 m=10
+
+xmhr  ahr   enb       vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrsr  ahr   shr       vss        sky130_fd_pr__res_high_po_0p35 l=5.4
+xmr   in_rep gref     shr   vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
+
+xmhrl ahrl  lob       vdd   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
+xrsrl ahrl  shrl      vss        sky130_fd_pr__res_high_po_1p41 l=2.2
+xmrl  in_rep gref     shrl  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 m=10
+
+* Mr reference at one fifth of I0
+xmhd  ahd   vss       vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xrsd  ahd   shd       vss        sky130_fd_pr__res_high_po_0p35 l=27
+xmrd  gref  gref      shd   vdd  sky130_fd_pr__pfet_01v8 w=3.2  l=0.5  ad=0.93  as=0.93  pd=6.98  ps=6.98
+
+* ============================================================================
+* Sleep hold of C_int
+* ============================================================================
+* The loop bias is off in sleep, so resistors feed the Mr reference and a
+* copy of the follower. x then sits at the dark state when rx_en rises.
+xmhh  hh    enb       vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrh   gref  hh        vss        sky130_fd_pr__res_high_po_0p35 l=400
+xmxh  hx    rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrx   hx    xh        vss        sky130_fd_pr__res_high_po_0p35 l=430
+xmfh  xh    xh        gref  vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmhn  x     enb       xh    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmhp  x     rx_en     xh    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ============================================================================
+* Sleep path
+* ============================================================================
+* Keeps the photodiode reverse-biased while the TIA is off, up to 150 uA.
+xmsp  asp   rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58
+xrsp  asp   in        vss        sky130_fd_pr__res_high_po_1p41 l=5.2
+
+* ============================================================================
+* Wire load estimates
+* ============================================================================
+cwg   gs    vss  20f
+cwx   x     vss  10f
+
+.ends offset_loop
