@@ -1,0 +1,59 @@
+* link : wake-up on light and one PRBS7 period through the whole receiver
+* ----------------------------------------------------------------------------
+* link.sp : receiver with the sequencer, dark, light, dark
+* ----------------------------------------------------------------------------
+* The sequencer runs in d_cosim. Its rx_en leaves through a standard-cell
+* buffer, as it will from the chip's logic. link.tcl reads link.txt with
+* the light starting at 1 us and going off after 4000 bits.
+
+.include ../cells/lomfiberfrontend.spice
+.include ../cells/postamp.spice
+.include lib/photodiode.spice
+.include lib/fixture.spice
+.include stim/stim_link.inc
+
+.param vdd = 1.8
+.param ipp = 4u
+.param low = {ipp > 12u ? 1 : 0}
+
+vdd     vdd 0 {vdd}
+xstim   light_level stim_link
+vprobe  probe 0 0
+vlow    low_range 0 {low * vdd}
+xfix    vdd light_level probe low_range rx_en outp outn light_raw fixture ipp={ipp}
+
+* ============================================================================
+* Clock and reset
+* ============================================================================
+
+vclk    clk_src 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
+rclk    clk_src clk 50
+cclk    clk 0 20f
+vrst    rst_src 0 pwl(0 0 200n 0 201n {vdd})
+rrst    rst_src rst_n 50
+crst    rst_n 0 20f
+
+* ============================================================================
+* Sequencer
+* ============================================================================
+
+.model to_digital    adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p)
+.model to_analog     dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=0.2n t_fall=0.2n)
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+
+ain     [clk rst_n light_raw] [clk_d rst_n_d light_raw_d] to_digital
+aseq    [clk_d rst_n_d light_raw_d] [rx_en_d light_d] sequencer_rtl
+aout    [rx_en_d light_d] [rx_en_logic light] to_analog
+xbuf    rx_en_logic 0 0 vdd vdd rx_en sky130_fd_sc_hd__buf_2
+cli     light 0 5f
+
+.control
+save v(outp) v(outn) v(light_raw) v(rx_en) v(light)
+tran 20p 37u 0 50p
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+wrdata link.txt vdiff light_raw rx_en light
+.endc
+.end
