@@ -1,0 +1,115 @@
+// ----------------------------------------------------------------------------
+// sequencer.sv : receiver power sequencer on the light detector
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int DEBOUNCE_CYCLES = 8,
+    parameter int BLANK_CYCLES    = 64,
+    parameter int SETTLE_CYCLES   = 256
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic light_raw,
+    output logic rx_en,
+    output logic light
+);
+
+    // ========================================================================
+    // Sizes
+    // ========================================================================
+
+    localparam int TIMER_MAX      = (SETTLE_CYCLES > BLANK_CYCLES) ? SETTLE_CYCLES : BLANK_CYCLES;
+    localparam int TIMER_WIDTH    = $clog2(TIMER_MAX + 1);
+    localparam int DEBOUNCE_WIDTH = $clog2(DEBOUNCE_CYCLES + 1);
+
+    typedef enum logic [1:0] {
+        SLEEP  = 2'd0,
+        SETTLE = 2'd1,
+        ACTIVE = 2'd2
+    } state_t;
+
+    state_t                    state;
+    state_t                    next_state;
+    logic [1:0]                sync;
+    logic                      light_sync;
+    logic [TIMER_WIDTH-1:0]    timer;
+    logic [DEBOUNCE_WIDTH-1:0] run;
+    logic                      blanked;
+    logic                      wanted;
+    logic                      debounced;
+
+    // ========================================================================
+    // Synchroniser
+    // ========================================================================
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) sync <= 2'b00;
+        else        sync <= {sync[0], light_raw};
+    end
+
+    assign light_sync = sync[1];
+
+    // ========================================================================
+    // Debounce
+    // ========================================================================
+    // The timer counts clocks since the last state change. In SLEEP and
+    // ACTIVE the first BLANK_CYCLES of it are blanked, because the change
+    // itself disturbs the detector.
+
+    assign blanked   = (state != SETTLE) && (timer < TIMER_WIDTH'(BLANK_CYCLES));
+    assign wanted    = (state == SLEEP) ? light_sync : !light_sync;
+    assign debounced = !blanked && wanted && (run == DEBOUNCE_WIDTH'(DEBOUNCE_CYCLES - 1));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                          run <= '0;
+        else if (next_state != state)        run <= '0;
+        else if (blanked || !wanted)         run <= '0;
+        else if (run != DEBOUNCE_WIDTH'(DEBOUNCE_CYCLES))
+                                             run <= run + 1'b1;
+    end
+
+    // ========================================================================
+    // States
+    // ========================================================================
+
+    always_comb begin
+        next_state = state;
+        case (state)
+            SLEEP:   if (debounced) next_state = SETTLE;
+            SETTLE:  if (timer == TIMER_WIDTH'(SETTLE_CYCLES - 1)) begin
+                         if (light_sync) next_state = ACTIVE;
+                         else            next_state = SLEEP;
+                     end
+            ACTIVE:  if (debounced) next_state = SLEEP;
+            default: next_state = SLEEP;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= SLEEP;
+            timer <= '0;
+        end else begin
+            state <= next_state;
+            if (next_state != state)                     timer <= '0;
+            else if (timer != TIMER_WIDTH'(TIMER_MAX))   timer <= timer + 1'b1;
+        end
+    end
+
+    // ========================================================================
+    // Outputs
+    // ========================================================================
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rx_en <= 1'b0;
+            light <= 1'b0;
+        end else begin
+            rx_en <= (next_state != SLEEP);
+            light <= (next_state == ACTIVE);
+        end
+    end
+
+endmodule
