@@ -17,5 +17,5 @@ rs      wk      jk   20
 cj      jk      ja   4p
 dpd     ja      jk   pd_dark
 
-.model pd_dark d(is=1n n=1 bv=30)
+.model pd_dark d(is=1n n=1 eg=0.64 xti=0 bv=30)
 .ends photodiode
