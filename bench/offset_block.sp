@@ -1,6 +1,6 @@
 offset_block : offset loop sense, OTA and sources
 * ----------------------------------------------------------------------------
-* offset_block.sp : offset loop source range and sleep state
+* offset_block.sp : offset loop source range, slew and sleep state
 * ----------------------------------------------------------------------------
 
 .param en = 1 lr = 0 vdiff = 0 iph = 0 ibias = 10u
@@ -37,6 +37,9 @@ xmpb  pdb   pdb   vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 
 xdut  vdd vss sense_p sense_n in in_rep low_range rx_en ib offset_loop
 
+* start of the slew runs, inside the range of x
+.ic v(xdut.x) = {vdd-0.5}
+
 .control
 set num_threads=1
 
@@ -63,6 +66,30 @@ let ms_max_low_ua = 1e6*i(vtin)
 let i0_low_ua = 1e6*i(vtrp)
 echo "ms_max_low_ua = $&ms_max_low_ua"
 echo "i0_low_ua = $&i0_low_ua"
+
+* slew of x with the outputs clipped and just inside the boost window
+alterparam lr = 0
+alterparam vdiff = 0.8
+reset
+tran 10n 2u
+meas tran x_down_start find v(xdut.x) at=0.5u
+meas tran x_down_end find v(xdut.x) at=1.5u
+let slew_down_v_us = (x_down_start - x_down_end)/1
+echo "slew_down_v_us = $&slew_down_v_us"
+alterparam vdiff = -0.8
+reset
+tran 10n 2u
+meas tran x_up_start find v(xdut.x) at=0.5u
+meas tran x_up_end find v(xdut.x) at=1.5u
+let slew_up_v_us = (x_up_end - x_up_start)/1
+echo "slew_up_v_us = $&slew_up_v_us"
+alterparam vdiff = 0.3
+reset
+tran 10n 2u
+meas tran x_window_start find v(xdut.x) at=0.5u
+meas tran x_window_end find v(xdut.x) at=1.5u
+let slew_window_v_us = (x_window_start - x_window_end)/1
+echo "slew_window_v_us = $&slew_window_v_us"
 
 * sleep, dark
 alterparam lr = 0
