@@ -109,7 +109,7 @@ xmhd  ahd   vss       vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  
 xrsd  ahd   shd       vss        sky130_fd_pr__res_high_po_0p35 l=27
 xmrd  gref  gref      shd   vdd  sky130_fd_pr__pfet_01v8 w=3.2  l=0.5  ad=0.93  as=0.93  pd=6.98  ps=6.98
 * filters the reference mirror noise, which Mr would copy five times over
-xcgr  vdd     gref               sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcgr  vdd     gref               sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ============================================================================
 * Sleep hold of C_int
