@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 * The sequencer runs in d_cosim. Its rx_en leaves through a standard-cell
 * buffer, as it will from the chip's logic. link.tcl reads link.txt with
-* the light starting at 1 us and going off after 4000 bits.
+* the light starting at 1 us and going off after 5000 bits.
 
 .include ../cells/lomfiberfrontend.spice
 .include ../cells/postamp.spice
@@ -38,7 +38,7 @@ crst    rst_n 0 20f
 * ============================================================================
 
 .model to_digital    adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p)
-.model to_analog     dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=0.2n t_fall=0.2n)
+.model to_analog     dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=1n t_fall=1n)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 
 ain     [clk rst_n light_raw] [clk_d rst_n_d light_raw_d] to_digital
@@ -49,7 +49,7 @@ cli     light 0 5f
 
 .control
 save v(outp) v(outn) v(light_raw) v(rx_en) v(light)
-tran 20p 37u 0 50p
+tran 50p 41u
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

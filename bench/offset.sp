@@ -21,10 +21,12 @@ xfix    vdd light probe low_range rx_en outp outn light_raw fixture
 
 .control
 tran 10n 4u
-meas tran vos find v(outp, outn) at=4u
-meas tran raw_v find v(light_raw) at=4u
+let vout = v(outp) - v(outn)
+meas tran vos find vout at=3.99u
+meas tran raw_v find v(light_raw) at=3.99u
+meas tran supply find v(vdd) at=3.99u
 let vos_mv = vos * 1000
-let light_raw = raw_v > v(vdd)[0] / 2
+let light_raw = raw_v gt 0.5 * supply
 print vos_mv light_raw
 .endc
 .end

@@ -25,7 +25,8 @@ ac dec 40 1meg 3g
 let zt = v(xfix.xdut.tia_p) - v(xfix.xdut.tia_n)
 let zt_db = vdb(zt)
 meas ac zt_dbohm find zt_db at=10meg
-meas ac bw_hz when zt_db = 'zt_dbohm - 3' fall=last
+let zt_corner = zt_dbohm - 3
+meas ac bw_hz when zt_db = zt_corner fall=last
 let bw_mhz = bw_hz / 1e6
 print bw_mhz
 
@@ -37,7 +38,8 @@ ac dec 40 1meg 3g
 let zt_low = v(xfix.xdut.tia_p) - v(xfix.xdut.tia_n)
 let zt_low_db = vdb(zt_low)
 meas ac zt_low_dbohm find zt_low_db at=10meg
-meas ac bw_low_hz when zt_low_db = 'zt_low_dbohm - 3' fall=last
+let zt_low_corner = zt_low_dbohm - 3
+meas ac bw_low_hz when zt_low_db = zt_low_corner fall=last
 let bw_low_mhz = bw_low_hz / 1e6
 print bw_low_mhz
 .endc

@@ -1,0 +1,100 @@
+Design notes
+============
+
+Each entry records a design failure met while the blocks were built, its
+cause and the fix. Figures come from schematic simulations.
+
+1. Post-amplifier
+-----------------
+
+1.1 Too little gain at ff_hot
+   The first cell (pair 4 x 15 um, larger load) swung 1.19 V and gave only
+   11.6 dB at ff_hot after the tail and load were cut. The res_high_po loads
+   and the tail mirror's drain-voltage error came out higher than estimated,
+   and the pair was too narrow for its current. The tail was set to 15 units
+   with L = 1.75 um loads and the pair widened to 4 x 20 um, which gives
+   12.5 dB at ff_hot and 14.5 dB at tt.
+
+2. Offset loop
+--------------
+
+2.1 No headroom for the Ms gate
+   The Ms gate sits at 0.33 to 0.45 V at ss_cold, while the post-amplifier
+   output common mode is only 1.08 V there, so an nmos-pair OTA output could
+   not reach it. The integrator node x now sits above the gate, and an nmos
+   follower shifts it down.
+
+2.2 Integrator stuck at the rail
+   With the OTA tail equal to its load current the pair could never pull x
+   down, which left 200 mV of output offset. The tail is twice the load.
+
+2.3 Offset from a degenerated OTA
+   Degeneration to lower the OTA's transconductance was tried and dropped.
+   At about 1 uS, a 1 % current error gives several millivolts of offset, and
+   the unequal drain voltages of the pair added about 8 mV. Cascodes now
+   equalise the drains and the tail current is low instead.
+
+2.4 Crossover too high
+   With a 1 uA tail the loop crossed over at 290 to 580 kHz. The tail was
+   halved and later set to 0.8 of a unit.
+
+2.5 Sense dividers drew current in sleep
+   The RC sense dividers drew 9 uA through the post-amplifier loads in
+   sleep. Their bottoms are now opened by nmos switches.
+
+2.6 Too little reverse bias in sleep
+   The first sleep path of 2 kohm left 0.27 V across the photodiode at
+   150 uA at ss_cold. It is now about 1.2 kohm, for 0.41 V.
+
+2.7 Slow settling after a light step
+   The class-A integrator slewed at 0.25 uA into 30 pF, so a light step took
+   17 to 39 us to settle, against a SETTLE of 10.24 us. Two boost pairs now
+   act only when the outputs part by several hundred millivolts, and the
+   worst settling is 6.3 us (ff_hot, 10 uA to dark, stand-in TIA).
+
+2.8 Inaccurate hold in sleep
+   The first sleep hold left x 94 mV above the dark state at ss_cold, so the
+   wake in the dark took 11.9 us. The hold current now follows the bias over
+   corners and a half-current copy of the reference rebuilds x.
+
+2.9 Phase margin lost to the sense filter
+   With the boost added, the sense filter's pole near 1.3 MHz took 27
+   degrees at a 650 kHz crossover (ss_cold, 150 uA, low range), leaving
+   58.6 degrees. The OTA tail and load were set to 0.8 of a unit.
+
+2.10 Slow pull-up at ff_hot
+   x sat within 0.2 V of vdd at ff_hot, which starved the pull-up pair. A
+   wider follower lowers x by about 50 mV.
+
+2.11 Reference filter slowed the wake
+   A 2 pF filter on the Mr reference took 4.3 to 5.8 us to recharge at wake.
+   It is now about 0.29 pF.
+
+3. Light detector and bias
+--------------------------
+
+3.1 No assert at ss_cold
+   The comparator's first stage swung about 0.65 V, too little to turn on
+   the pmos second stage. The comparator inputs were lowered to about 0.8 V
+   and the output side got a larger load than the input side.
+
+3.2 Light reported in the dark at tt
+   With large symmetric loads the dark-side input device went into triode
+   and could not take the whole tail current. The loads are now asymmetric.
+
+3.3 Low thresholds
+   The comparator's systematic offset set the thresholds at 0.73 and
+   0.46 uA. The reference resistors were trimmed to give 0.80 and 0.55 uA.
+
+3.4 Dark current of the photodiode model at 85 C
+   The model's dark diode kept the default temperature scaling and drew
+   1.77 uA at 85 C, above the detector's threshold. The model now doubles
+   its dark current about every 10 C (56 nA at 85 C).
+
+4. Sequencer
+------------
+
+4.1 Clock counted 1.5 times too fast in d_cosim
+   An adc_bridge with a band between in_low and in_high passes 0, X, 1, which
+   the Verilog counts as two rising edges. Every bridge into the sequencer
+   has one threshold at vdd/2.
