@@ -1,0 +1,111 @@
+* ----------------------------------------------------------------------------
+* tia.spice : pseudo-differential shunt-feedback transimpedance amplifier
+* ----------------------------------------------------------------------------
+
+.subckt tia vdd vss in in_rep pd_bias outp outn low_range rx_en ib
+
+* ============================================================================
+* Enables
+* ============================================================================
+
+* rx_en complement
+xmoff_n     rx_off     rx_en      vss        vss        sky130_fd_pr__nfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmoff_p     rx_off     rx_en      vdd        vdd        sky130_fd_pr__pfet_01v8  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* low_range complement
+xmhigh_n    high_range low_range  vss        vss        sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmhigh_p    high_range low_range  vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ============================================================================
+* Supply header
+* ============================================================================
+
+* Open in sleep, so no current reaches the loads or RF.
+xmheader    vdd_sw     rx_off     vdd        vdd        sky130_fd_pr__pfet_01v8  w=500  l=0.15  nf=50 ad=72.5   as=75.4   pd=514.5  ps=535.1
+
+* ============================================================================
+* Bias distribution
+* ============================================================================
+
+* ib reference, held off in sleep
+xmref       ib         ib         vss        vss        sky130_fd_pr__nfet_01v8  w=4    l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmref_off   ib         rx_off     vss        vss        sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* 80 uA into the pmos reference
+xmpref_n    pbias      ib         vss        vss        sky130_fd_pr__nfet_01v8  w=16   l=1     nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+xmpref      pbias      pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=24   l=1     nf=12 ad=3.48   as=4.06   pd=27.48  ps=32.06
+xmpref_off  pbias      rx_en      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* first stage, a third fixed and two thirds in the high range
+xmleg1      ib_stage1  pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=8    l=1     nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+xmleg1_hi   leg1       pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=16   l=1     nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9
+xmsw1       ib_stage1  low_range  leg1       vdd_sw     sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* second stage, the same in both ranges
+xmleg2      ib_stage2  pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=24   l=1     nf=12 ad=3.48   as=4.06   pd=27.48  ps=32.06
+
+* ============================================================================
+* Low-range loop gain
+* ============================================================================
+
+* The low range cuts the first stage to a third of its bias, while the second
+* stage keeps its full output current for the larger photocurrents. These
+* sinks take the difference from the first stage's loads, so every common
+* mode stays where the high range puts it.
+xmleg_sink  leg_sink   pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=24   l=1     nf=12 ad=3.48   as=4.06   pd=27.48  ps=32.06
+xmsw_sink   sink_bias  high_range leg_sink   vdd_sw     sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmsink_ref  sink_bias  sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=8    l=0.5   nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+xmsink_off  sink_bias  high_range vss        vss        sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+xmsink_p    mid_p      sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=30   l=0.5   nf=15 ad=4.64   as=4.64   pd=36.64  ps=36.64
+xmsink_n    mid_n      sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=30   l=0.5   nf=15 ad=4.64   as=4.64   pd=36.64  ps=36.64
+
+* ============================================================================
+* Gain stages
+* ============================================================================
+
+* The photodiode side drives inn, so outp - outn rises with the photocurrent.
+xstage1     vdd_sw     vss        in_rep     in         mid_p      mid_n      ib_stage1  tia_stage
+xstage2     vdd_sw     vss        mid_p      mid_n      outp       outn       ib_stage2  tia_stage
+
+* ============================================================================
+* Feedback
+* ============================================================================
+
+xrfh_p      outp       in         vss        sky130_fd_pr__res_high_po    w=1.41  l=9.2
+xrfh_n      outn       in_rep     vss        sky130_fd_pr__res_high_po    w=1.41  l=9.2
+
+xcf_p       outp       in         sky130_fd_pr__cap_mim_m3_1   w=5.77  l=5.77
+xcf_n       outn       in_rep     sky130_fd_pr__cap_mim_m3_1   w=5.77  l=5.77
+
+* RF_low, switched on the input side, at the input common mode
+xrfl_p      outp       low_p      vss        sky130_fd_pr__res_high_po    w=2.85  l=3.65
+xrfl_n      outn       low_n      vss        sky130_fd_pr__res_high_po    w=2.85  l=3.65
+
+xmlow_p_n   low_p      low_range  in         vss        sky130_fd_pr__nfet_01v8  w=40   l=0.15  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
+xmlow_p_p   low_p      high_range in         vdd_sw     sky130_fd_pr__pfet_01v8  w=80   l=0.15  nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22
+xmlow_n_n   low_n      low_range  in_rep     vss        sky130_fd_pr__nfet_01v8  w=40   l=0.15  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
+xmlow_n_p   low_n      high_range in_rep     vdd_sw     sky130_fd_pr__pfet_01v8  w=80   l=0.15  nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22
+
+* ============================================================================
+* Replica photodiode
+* ============================================================================
+
+* 4.2 pF to pd_bias, so noise on the anode node enters both halves alike
+xcrep1      in_rep     pd_bias    sky130_fd_pr__cap_mim_m3_1   w=22.76  l=22.76
+xcrep2      in_rep     pd_bias    sky130_fd_pr__cap_mim_m3_1   w=22.76  l=22.76
+xcrep3      in_rep     pd_bias    sky130_fd_pr__cap_mim_m3_1   w=22.76  l=22.76
+xcrep4      in_rep     pd_bias    sky130_fd_pr__cap_mim_m3_1   w=22.76  l=22.76
+
+* ============================================================================
+* Wire-load estimates
+* ============================================================================
+
+cwire_in    in         vss        20f
+cwire_inrep in_rep     vss        20f
+cwire_midp  mid_p      vss        10f
+cwire_midn  mid_n      vss        10f
+cwire_outp  outp       vss        15f
+cwire_outn  outn       vss        15f
+
+.ends tia
