@@ -6,15 +6,31 @@ CONFIG   := signoff/lomfiberfrontend.toml
 STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc
 PRBS     := tclsh scripts/prbs7_pwl.tcl
 
-.PHONY: all build stimuli sim test unit signoff lock clean
+.PHONY: all tools build stimuli sim test unit signoff lock clean
 
 all: build
+
+# ============================================================================
+# Tools
+# ============================================================================
+# signoff, ngspice with XSPICE and the PDK come with the machine. Debian
+# packages stand in for the others where they are missing.
+
+PACKAGES := tclsh:tcl make:make patch:patch iverilog:iverilog ngspice:ngspice
+
+tools:
+	@missing=""; for entry in $(PACKAGES); do \
+	    command -v $${entry%%:*} >/dev/null 2>&1 || missing="$$missing $${entry#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed"; exit 1; }
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "no sky130A under PDK_ROOT"; exit 1; }
 
 # ============================================================================
 # Build
 # ============================================================================
 
-build: build/sequencer.vvp
+build: tools build/sequencer.vvp
 
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build

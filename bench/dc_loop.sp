@@ -2,13 +2,14 @@
 * ----------------------------------------------------------------------------
 * dc_loop.sp : offset loop gain and phase margin
 * ----------------------------------------------------------------------------
-* The blocks are connected as in the top level, with a differential
-* voltage injection between the post-amplifier outputs and the loop's
-* sense inputs. The sense inputs are high-impedance RC filters, so the
-* injection point needs no correction. The low range serves iph_ua above 10.
+* A differential voltage injection sits between the post-amplifier outputs
+* and the loop's sense inputs. The sense inputs are high-impedance RC
+* filters, so the injection point needs no correction. The low range
+* serves iph_ua above 10.
 
 .include ../cells/postamp.spice
 .include lib/photodiode.spice
+.include lib/receiver_open.spice
 
 .param vdd    = 1.8
 .param iph_ua = 0
@@ -17,15 +18,6 @@
 vdd     vdd 0 {vdd}
 vlow    low_range 0 {low * vdd}
 vrx     rx_en 0 {vdd}
-
-* receiver, sense path broken
-xbias   vdd 0 rx_en ib_tia ib_post ib_loop ib_det                     bias
-xtia    vdd 0 in in_rep pd_bias tia_p tia_n low_range rx_en ib_tia    tia
-xpost   vdd 0 tia_p tia_n outn outp ib_post rx_en                     postamp
-xloop   vdd 0 sense_p sense_n in in_rep low_range rx_en ib_loop       offset_loop
-xdet    vdd 0 pd_bias light_raw ib_det                                light_detector
-cload_p outp 0 50f
-cload_n outn 0 50f
 
 * injection
 vinj_p  sense_p outp dc 0 ac 0.5

@@ -26,7 +26,9 @@ xfix    vdd light_level probe low_range rx_en outp outn light_raw fixture ipp={i
 * Clock and reset
 * ============================================================================
 
-vclk    clk_src 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
+* The clock is offset by 3.3 ns so that its edges never land on a light
+* breakpoint: a coincident XSPICE event stalled the timestep at 15.78 us.
+vclk    clk_src 0 pulse(0 {vdd} 3.3n 1n 1n 19n 40n)
 rclk    clk_src clk 50
 cclk    clk 0 20f
 vrst    rst_src 0 pwl(0 0 200n 0 201n {vdd})
@@ -48,8 +50,8 @@ xbuf    rx_en_logic 0 0 vdd vdd rx_en sky130_fd_sc_hd__buf_2
 cli     light 0 5f
 
 .control
-save v(outp) v(outn) v(light_raw) v(rx_en) v(light)
-tran 50p 41u
+save v(outp) v(outn) v(light_raw) v(rx_en) v(light) v(xfix.pd_bias) v(xfix.in) v(xfix.xdut.in_rep)
+tran 0.5n 41u
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -12,46 +12,31 @@
 * double-injection break at the RF ends for a unilateral amplifier, keeps DC
 * closed, and needs no node inside the cell.
 
+.include ../cells/postamp.spice
 .include lib/photodiode.spice
-
-.param i0 = 5u
+.include lib/receiver_open.spice
 
 * ============================================================================
-* Supplies and controls
+* Supplies, controls and light
 * ============================================================================
+* The receiver runs at its DC point in the dark with the offset loop
+* closed, whose crossover lies far below the TIA's.
 
 vdd       vdd        0          {vdd}
-vaux      aux        0          {vdd}
 ven       rx_en      0          {vdd}
 vrange    low_range  0          0
-ibias     aux        ib         20u
-
-* ============================================================================
-* Photodiode, anode node and offset-loop currents
-* ============================================================================
+vsense_p  sense_p    outp       0
+vsense_n  sense_n    outn       0
 
 xpd       in         pd_bias    jk    ja    photodiode
 iph       jk         ja         0
 
-vanode    anode_src  0          0.5
-ranode    anode_src  pd_bias    5k
-canode    pd_bias    0          20p
-
-isig      aux        in         {i0}
-irep      aux        in_rep     {i0}
-
 * ============================================================================
-* Device under test, load and test currents
+* Test currents
 * ============================================================================
-
-xtia      vdd  0  in  in_rep  pd_bias  outp  outn  low_range  rx_en  ib  tia
-
-* first post-amplifier cell input, estimated
-cload_p   outp       0          30f
-cload_n   outn       0          30f
 
 itest_in  in_rep     in         dc 0 ac 1
-itest_out outn       outp       dc 0 ac 0
+itest_out tia_n      tia_p      dc 0 ac 0
 
 .control
 
@@ -82,9 +67,9 @@ ac dec 50 1meg 20g
 * ============================================================================
 
 let z11  = ac1.v(in)-ac1.v(in_rep)
-let z21  = ac1.v(outp)-ac1.v(outn)
+let z21  = ac1.v(tia_p)-ac1.v(tia_n)
 let z12  = ac2.v(in)-ac2.v(in_rep)
-let z22  = ac2.v(outp)-ac2.v(outn)
+let z22  = ac2.v(tia_p)-ac2.v(tia_n)
 let det  = z11*z22-z12*z21
 let yf   = z12/det
 let yin  = (z22-z12)/det
@@ -93,9 +78,9 @@ let gm   = (z12-z21)/det
 let loop_high = gm*yf/(yin*yout+yf*(yin+yout))
 
 let z11  = ac3.v(in)-ac3.v(in_rep)
-let z21  = ac3.v(outp)-ac3.v(outn)
+let z21  = ac3.v(tia_p)-ac3.v(tia_n)
 let z12  = ac4.v(in)-ac4.v(in_rep)
-let z22  = ac4.v(outp)-ac4.v(outn)
+let z22  = ac4.v(tia_p)-ac4.v(tia_n)
 let det  = z11*z22-z12*z21
 let yf   = z12/det
 let yin  = (z22-z12)/det

@@ -5,9 +5,10 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int DEBOUNCE_CYCLES = 8,
-    parameter int BLANK_CYCLES    = 64,
-    parameter int SETTLE_CYCLES   = 256
+    parameter int DEBOUNCE_CYCLES    = 8,
+    parameter int BLANK_CYCLES       = 64,
+    parameter int SLEEP_BLANK_CYCLES = 256,
+    parameter int SETTLE_CYCLES      = 256
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -20,7 +21,8 @@ module sequencer #(
     // Sizes
     // ========================================================================
 
-    localparam int TIMER_MAX      = (SETTLE_CYCLES > BLANK_CYCLES) ? SETTLE_CYCLES : BLANK_CYCLES;
+    localparam int BLANK_MAX      = (SLEEP_BLANK_CYCLES > BLANK_CYCLES) ? SLEEP_BLANK_CYCLES : BLANK_CYCLES;
+    localparam int TIMER_MAX      = (SETTLE_CYCLES > BLANK_MAX) ? SETTLE_CYCLES : BLANK_MAX;
     localparam int TIMER_WIDTH    = $clog2(TIMER_MAX + 1);
     localparam int DEBOUNCE_WIDTH = $clog2(DEBOUNCE_CYCLES + 1);
 
@@ -54,11 +56,13 @@ module sequencer #(
     // ========================================================================
     // Debounce
     // ========================================================================
-    // The timer counts clocks since the last state change. In SLEEP and
-    // ACTIVE the first BLANK_CYCLES of it are blanked, because the change
-    // itself disturbs the detector.
+    // The timer counts clocks since the last state change, which disturbs
+    // the detector. SLEEP blanks longer than ACTIVE because the sleep path
+    // lifts the cathode and pushes charge onto pd_bias, which then takes
+    // about 3 us to bleed through the detector's diode.
 
-    assign blanked   = (state != SETTLE) && (timer < TIMER_WIDTH'(BLANK_CYCLES));
+    assign blanked   = (state == SLEEP)  ? (timer < TIMER_WIDTH'(SLEEP_BLANK_CYCLES)) :
+                       (state == ACTIVE) ? (timer < TIMER_WIDTH'(BLANK_CYCLES)) : 1'b0;
     assign wanted    = (state == SLEEP) ? light_sync : !light_sync;
     assign debounced = !blanked && wanted && (run == DEBOUNCE_WIDTH'(DEBOUNCE_CYCLES - 1));
 
@@ -88,9 +92,10 @@ module sequencer #(
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
+        // Reset is no state change, so it starts the timer past every blank.
         if (!rst_n) begin
             state <= SLEEP;
-            timer <= '0;
+            timer <= TIMER_WIDTH'(TIMER_MAX);
         end else begin
             state <= next_state;
             if (next_state != state)                     timer <= '0;
