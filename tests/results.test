@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# results.test : README results table copy
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here   [file dirname [file normalize [info script]]]
+set script [file join $here .. scripts results.tcl]
+
+proc write {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+test results-copy {the table replaces whatever stood between the markers} -body {
+    set table [write table.md "${header}| Gain | at least 12 | 12.5 | dB | ff_hot | 12.5 | 16.7 | met on the schematic |\n"]
+    set readme [write readme.md "# Title\n<!-- results begin -->\nold row\n<!-- results end -->\nafter\n"]
+    exec tclsh $script $table $readme
+    set channel [open $readme r]
+    set text [read $channel]
+    close $channel
+    list [string match "*| Gain | at least 12 | 12.5 |*" $text] [string match "*old row*" $text] [string match "*\nafter\n" $text]
+} -result {1 0 1}
+
+test results-missing {a missing table fails} -body {
+    exec tclsh $script [file join [temporaryDirectory] none.md] [write readme.md "<!-- results begin -->\n<!-- results end -->\n"]
+} -returnCodes error -match glob -result {*no results table*}
+
+test results-garbled {a table without the header fails} -body {
+    exec tclsh $script [write table.md "row = 1\n"] [write readme.md "<!-- results begin -->\n<!-- results end -->\n"]
+} -returnCodes error -match glob -result {*results header*}
+
+test results-no-markers {a README without markers fails} -body {
+    exec tclsh $script [write table.md "${header}| a | b | c | d | e | f | g | h |\n"] [write readme.md "# Title\n"]
+} -returnCodes error -match glob -result {*no results markers*}
+
+cleanupTests
