@@ -19,21 +19,22 @@ xmnl2 nl    rx_en     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  
 * ============================================================================
 * Bias mirrors
 * ============================================================================
-* Unit 2/4 at 0.5 uA. Long devices keep the tail to load ratio close,
-* because any error there appears as input offset.
+* Unit 2/4 at 0.5 uA
 xmb   ib    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20
-* OTA tail and load at 0.8 of a unit, for 60 degrees at ss_cold in the
-* low range
-xmt   tail  ib        vss   vss  sky130_fd_pr__nfet_01v8 w=1.6  l=4    ad=0.46  as=0.46  pd=3.78  ps=3.78 m=1
-xmps  gp    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=1.6  l=4    ad=0.46  as=0.46  pd=3.78  ps=3.78 m=1
+* OTA tail and load, 0.34 uA at tt and 0.26 uA at ss_cold. Their ratio
+* sets the OTA input offset, so both are 64 um2.
+xmt   tail  ib        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmps  gp    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmrs  gref  ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=3
 xmfs  gs    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=2
 xmtd  tdn   ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=10
 xmtu  tup   ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=10
 
-* OTA load reference, parked at vdd in sleep
-xmpd  gp    gp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2
-xmpo  gp    rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* OTA load reference, parked at vdd in sleep. Keep the load below w=7,
+* where the next model bin adds 3 mV of systematic offset. The park switch
+* is 0.5 long, because at 0.15 it leaks 10 nA into gp at ff_hot.
+xmpd  gp    gp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2
+xmpo  gp    rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ============================================================================
 * RC sense
@@ -61,7 +62,7 @@ xm1   d1    sp        tail  vss  sky130_fd_pr__nfet_01v8 w=4    l=5    ad=1.16  
 xm2   d2    sn        tail  vss  sky130_fd_pr__nfet_01v8 w=4    l=5    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmc1  x     cp        d1    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmc2  vdd   cn        d2    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmpl  x     gp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpl  x     gp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xcint x     vss                  sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * ============================================================================
