@@ -38,10 +38,10 @@ build/sequencer.vvp: rtl/sequencer.sv
 
 stimuli: $(STIMULI)
 
-bench/stim/stim_eye.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl
+bench/stim/stim_eye.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
 	$(PRBS) -name stim_eye -start 100e-9 -bits 254 -before 64/127.0 -after 64/127.0 > $@
 
-bench/stim/stim_link.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl
+bench/stim/stim_link.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
 	$(PRBS) -name stim_link -start 1e-6 -bits 5000 > $@
 
 # ============================================================================

@@ -70,6 +70,23 @@ cause and the fix. Figures come from schematic simulations.
    A 2 pF filter on the Mr reference took 4.3 to 5.8 us to recharge at wake.
    It is now about 0.29 pF.
 
+2.12 Residual offset over mismatch
+   The first whole receiver gave 17.6 mV (mean and 3 sigma, 30 tt samples)
+   against 15 mV. Enlarging one device group at a time by 16 times in area
+   showed that the OTA's tail and load mirrors dominated: their current
+   ratio had a sigma of 3.8 %, about 4.4 mV at the OTA input. The mirrors
+   went from 1.6/4 and 4/4 to 4/16, which gives 6.4 mV.
+
+2.13 pmos load at w = 8 um
+   A pmos load pair at w = 8 um gave about 3 % less current than its
+   reference at tt, a systematic offset near -3 mV, because its reference
+   falls in another model bin. The pair stays at w = 4 um.
+
+2.14 Park switch leakage at ff_hot
+   The sleep park switch of the OTA load reference leaked about 10 nA at
+   ff_hot at L = 0.15 um, which doubled the systematic offset there. It is
+   now L = 0.5 um.
+
 3. Light detector and bias
 --------------------------
 
@@ -91,6 +108,14 @@ cause and the fix. Figures come from schematic simulations.
    1.77 uA at 85 C, above the detector's threshold. The model now doubles
    its dark current about every 10 C (56 nA at 85 C).
 
+3.5 Wake-up in the dark after sleep entry
+   The first link run woke once more in the dark. Entering sleep lifts the
+   cathode by about 0.35 V and pushes about 3 pC onto pd_bias, and the
+   detector then reports light for about 3 us at tt, longer than the
+   64-clock blanking. The sequencer now blanks light_raw for 256 clocks
+   after entering sleep. A reset is no state change and starts past every
+   blank, so the first wake is not delayed.
+
 4. Sequencer
 ------------
 
@@ -98,3 +123,24 @@ cause and the fix. Figures come from schematic simulations.
    An adc_bridge with a band between in_low and in_high passes 0, X, 1, which
    the Verilog counts as two rising edges. Every bridge into the sequencer
    has one threshold at vdd/2.
+
+5. Testbenches
+--------------
+
+5.1 Link transient stalled at 15.78 us
+   The 25 MHz clock's falling edge fell exactly on a breakpoint of the light
+   stimulus, and the XSPICE event there drove the timestep to 6e-23 s. The
+   clock is offset by 3.3 ns, so its edges never meet the stimulus's
+   0.5 ns grid.
+
+5.2 Link bench too slow
+   A print step of 50 ps also capped the internal step, so the link bench
+   needed more than 15 minutes at tt. With a 0.5 ns print step the
+   breakpoints and the truncation error set the step, and the run takes
+   about 2.5 minutes with every bit still received.
+
+5.3 Stale stimulus
+   The link stimulus kept 4000 bits after the bench grew to 5000, because
+   its make rule did not depend on the Makefile's arguments. The light then
+   ended 4 us early. The stimuli are regenerated with make -B stimuli and a
+   test compares them with the generator's output.
