@@ -5,6 +5,7 @@
 
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] prbs.tcl]
+source [file join [file dirname [info script]] options.tcl]
 
 namespace eval eye {
     variable steps 64
@@ -66,17 +67,9 @@ proc eye::measure {times values bits start ui max_delay} {
 }
 
 proc eye::main {arguments} {
-    set options [dict create -ui 4e-9 -start "" -bits 254 -max_delay 3 -signal vdiff]
     set path [lindex $arguments 0]
-    foreach {key value} [lrange $arguments 1 end] {
-        if {![dict exists $options $key]} {
-            error "unknown option $key"
-        }
-        dict set options $key $value
-    }
-    if {[dict get $options -start] eq ""} {
-        error "usage: eye.tcl FILE -start SECONDS ?-ui SECONDS? ?-bits N? ?-max_delay UI? ?-signal NAME?"
-    }
+    set options [options::parse {-ui 4e-9 -start "" -bits 254 -max_delay 3 -signal vdiff} [lrange $arguments 1 end] \
+                     "eye.tcl FILE -start SECONDS ?-ui SECONDS? ?-bits N? ?-max_delay UI? ?-signal NAME?"]
     set ui [dict get $options -ui]
     set table [wave::read $path]
     set times [wave::column $table time]

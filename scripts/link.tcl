@@ -5,6 +5,7 @@
 
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] prbs.tcl]
+source [file join [file dirname [info script]] options.tcl]
 
 namespace eval link {
     variable steps 32
@@ -47,19 +48,9 @@ proc link::bits_correct {times values start ui valid period max_delay} {
 }
 
 proc link::main {arguments} {
-    set options [dict create -ui 4e-9 -start "" -light_off "" -vdd "" -period 127 -max_delay 3]
     set path [lindex $arguments 0]
-    foreach {key value} [lrange $arguments 1 end] {
-        if {![dict exists $options $key]} {
-            error "unknown option $key"
-        }
-        dict set options $key $value
-    }
-    foreach key {-start -light_off -vdd} {
-        if {[dict get $options $key] eq ""} {
-            error "usage: link.tcl FILE -start SECONDS -light_off SECONDS -vdd VOLTS ?-ui SECONDS?"
-        }
-    }
+    set options [options::parse {-ui 4e-9 -start "" -light_off "" -vdd "" -period 127 -max_delay 3} \
+                     [lrange $arguments 1 end] "link.tcl FILE -start SECONDS -light_off SECONDS -vdd VOLTS ?-ui SECONDS?"]
     set ui [dict get $options -ui]
     set start [dict get $options -start]
     set light_off [dict get $options -light_off]

@@ -7,6 +7,7 @@
 # start at each bit boundary.
 
 source [file join [file dirname [info script]] prbs.tcl]
+source [file join [file dirname [info script]] options.tcl]
 
 proc pwl_lines {options} {
     dict with options {}
@@ -35,18 +36,8 @@ proc pwl_lines {options} {
 }
 
 proc main {arguments} {
-    set options [dict create -name "" -start "" -bits "" -before 0 -after 0 -ui 4e-9 -edge 0.5e-9]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option $key"
-        }
-        dict set options $key $value
-    }
-    foreach key {-name -start -bits} {
-        if {[dict get $options $key] eq ""} {
-            error "usage: prbs7_pwl.tcl -name NAME -start SECONDS -bits N ?-before LEVEL? ?-after LEVEL? ?-ui SECONDS? ?-edge SECONDS?"
-        }
-    }
+    set options [options::parse {-name "" -start "" -bits "" -before 0 -after 0 -ui 4e-9 -edge 0.5e-9} $arguments \
+                     "prbs7_pwl.tcl -name NAME -start SECONDS -bits N ?-before LEVEL? ?-after LEVEL? ?-ui SECONDS? ?-edge SECONDS?"]
     foreach key {-before -after} {
         dict set options $key [expr [dict get $options $key]]
     }

@@ -118,5 +118,13 @@ test eye-cli {the command prints both figures} -body {
     exec tclsh [file join $here .. scripts eye.tcl] $record -start $start
 } -match regexp -result {width_ui = 1\.0000\nheight_mv = 400\.\d+}
 
+test eye-no-start {a missing -start fails} -body {
+    exec tclsh [file join $here .. scripts eye.tcl] [file join $here cases garbled_wave.txt]
+} -returnCodes error -match glob -result {*usage*}
+
+test eye-odd-option {an option without a value fails} -body {
+    exec tclsh [file join $here .. scripts eye.tcl] [file join $here cases garbled_wave.txt] -start
+} -returnCodes error -match glob -result {*has no value*}
+
 removeFile eye_record.txt
 cleanupTests
