@@ -13,11 +13,12 @@ light detector on the photodiode model
 * ============================================================================
 * The bias and the detector get their own sources so that each current can
 * be read. The cathode sits 0.4 V below vdd through about the TIA's input
-* resistance.
+* resistance. It is held there from the start, so pd_bias begins at its
+* dark level rather than charged by a cathode ramp, as after a long dark.
 
 vddb   vddb 0  pwl(0 0 1u {vdd})
 vddd   vddd 0  pwl(0 0 1u {vdd})
-vcat   cat  0  pwl(0 0 1u {vdd-0.4})
+vcat   cat  0  {vdd-0.4}
 rcat   cat  cathode 200
 ven    en   0  pwl(0 0 20u 0 20.001u {vdd})
 ren    en   rx_en 50
@@ -37,22 +38,24 @@ xlp    ib_post ib_post 0  0  sky130_fd_pr__nfet_01v8 w=8  l=1 nf=1
 xll    ib_loop ib_loop 0  0  sky130_fd_pr__nfet_01v8 w=4  l=1 nf=1
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 clr    light_raw 0 10f
+crep   pd_bias   0 4.2p   $ TIA replica capacitors, returned through in_rep
 ehalf  half 0  vddd 0  0.5
 
 * ============================================================================
 * Light
 * ============================================================================
-* Sleep current is read in the dark before rx_en rises. A slow ramp to 2 uA
-* and back gives the two thresholds, then a step to iph_ua from the dark.
+* Sleep current is read in the dark before rx_en rises. The step to iph_ua
+* comes at 100 us, once pd_bias has settled in the dark, and gives the wake
+* time. A slow ramp to 2 uA and back then gives the two thresholds.
 
-ipd    jk   ja   pwl(0 0  40u 0  240u 2u  440u 0  460u 0  460.0005u {iph_ua*1u}
-+                   500u {iph_ua*1u})
+ipd    jk   ja   pwl(0 0  100u 0  100.0005u {iph_ua*1u}  140u {iph_ua*1u}  140.0005u 0
++                   160u 0  360u 2u  560u 0)
 
 * ============================================================================
 * Run and measures
 * ============================================================================
 
-.tran 20n 500u 0 50n
+.tran 20n 560u 0 50n
 
 .control
 set num_threads=1
@@ -71,23 +74,25 @@ echo "det_sleep_ua = $&det_ua"
 let t_on   = -1
 let t_off  = -1
 let t_wake = -1
-meas tran t_on   when v(light_raw)=v(half) rise=1 from=40u  to=240u
-meas tran t_off  when v(light_raw)=v(half) fall=1 from=240u to=440u
-meas tran t_wake when v(light_raw)=v(half) rise=1 from=460u
+meas tran t_wake when v(light_raw)=v(half) rise=1 from=100u to=140u
+meas tran t_on   when v(light_raw)=v(half) rise=1 from=160u to=360u
+meas tran t_off  when v(light_raw)=v(half) fall=1 from=360u to=560u
+meas tran raw_v  find v(light_raw) at=139.9u
+meas tran half_v find v(half) at=139.9u
+if t_wake > 0
+  let wake_us = (t_wake - 100e-6)*1e6
+  echo "wake_us = $&wake_us"
+end
 if t_on > 0
-  let assert_ua = 2*(t_on - 40e-6)/200e-6
+  let assert_ua = 2*(t_on - 160e-6)/200e-6
   echo "assert_ua = $&assert_ua"
 end
 if t_off > 0
-  let release_ua = 2*(440e-6 - t_off)/200e-6
+  let release_ua = 2*(560e-6 - t_off)/200e-6
   echo "release_ua = $&release_ua"
 end
-if t_wake > 0
-  let wake_us = (t_wake - 460e-6)*1e6
-  echo "wake_us = $&wake_us"
-end
 
-let light = v(light_raw)[length(time)-1] gt v(half)[length(time)-1]
+let light = raw_v gt half_v
 echo "light_raw = $&light"
 .endc
 

@@ -17,6 +17,26 @@ xcpd3  pd_bias vss    sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xcpd4  pd_bias vss    sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * ============================================================================
+* Standing current
+* ============================================================================
+* xmsp sources about 0.75 ib into pd_bias, which holds the diode near its
+* operating point in the dark. Without it only the dark current flows, and a
+* weak light step must first charge the 33 pF on pd_bias. xmsv returns a copy
+* of the same current at vs, so xr1 carries the photocurrent alone.
+
+xms    pbias   ib    vss  vss  sky130_fd_pr__nfet_01v8 w=6   l=2 nf=1
++      ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmsd   pbias   pbias vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=4 nf=1
++      ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmsp   pd_bias pbias vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=4 nf=1
++      ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* 12 % wider than xmsp. xmd2 copies the standing current high with its drain
+* near 1 V, and equal widths would lower both thresholds.
+xmsv   vs      pbias vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.7 l=4 nf=1
++      ad=1.943 as=1.943 pd=13.98 ps=13.98
+
+* ============================================================================
 * Sense
 * ============================================================================
 * 1:1 copy into xr1, low-passed by xcf (about 0.6 us with the kit values).
