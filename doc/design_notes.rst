@@ -108,7 +108,28 @@ cause and the fix. Figures come from schematic simulations.
    1.77 uA at 85 C, above the detector's threshold. The model now doubles
    its dark current about every 10 C (56 nA at 85 C).
 
-3.5 Wake-up in the dark after sleep entry
+3.5 Slow wake at weak light
+   In the dark the detector's diode carried only the photodiode's dark
+   current, so a 1.5 uA step first had to charge the 33 pF on pd_bias from
+   far below the diode's operating point. light_raw came 10.2 us after the
+   light at ss_cold, and at 1.5 uA the link bench received no bit. A
+   standing current of about 0.75 ib now holds the diode near its
+   operating point, and a matched copy is returned at the sense resistor,
+   so the thresholds still see the photocurrent alone. The wake takes 1.2
+   to 1.6 us at every corner, for 2.1 uA more sleep current.
+
+3.6 Standing current copied high
+   The sensing nmos has its drain near 1 V while the diode sits near
+   0.45 V, so it copied the standing current 6 to 23 % high and the
+   thresholds fell by about 0.035 uA. The returning source is drawn 12 %
+   wider.
+
+3.7 Ratioed mirror in the standing-current branch
+   A w = 2 um diode mirrored three times gave 1.84 times instead of 3,
+   through narrow-width effects. Every device of the branch is now
+   w = 6 um at a 1:1 ratio.
+
+3.8 Wake-up in the dark after sleep entry
    The first link run woke once more in the dark. Entering sleep lifts the
    cathode by about 0.35 V and pushes about 3 pC onto pd_bias, and the
    detector then reports light for about 3 us at tt, longer than the
@@ -144,3 +165,24 @@ cause and the fix. Figures come from schematic simulations.
    its make rule did not depend on the Makefile's arguments. The light then
    ended 4 us early. The stimuli are regenerated with make -B stimuli and a
    test compares them with the generator's output.
+
+6. TIA
+------
+
+6.1 Noise over the limit at 5 mS a side
+   With the planned 5 mS a side the TIA alone gave more than 250 nA rms,
+   because the kit's nfet shows an excess noise factor near 2.2 and the
+   Cherry-Hooper stage's second device adds noise too. The input pair runs
+   at about 11 mS a side, and the TIA draws about 4 mA instead of 3 mA.
+
+6.2 Phase margin at ss_cold
+   With RF_high at 2.0 kohm the open-loop gain of 66 at ss_cold left too
+   little phase margin. RF_high is 2.4 kohm with 70 fF across it, which
+   gives 63.5 degrees at ss_cold on the whole receiver.
+
+6.3 Loop-gain bench without an inner node
+   RF sits inside the tia cell, so a loop break at its ends has no node
+   that an extracted netlist keeps. The tia_loop bench instead measures the
+   two-port admittances at the TIA's inputs and outputs and computes the
+   loop gain from them, which agreed with a double injection at the RF
+   ends within 0.2 degrees on a scratch copy.
