@@ -63,7 +63,7 @@ lock:
 test: build unit lock signoff
 
 results:
-	tclsh scripts/results.tcl build/signoff/lomfiberfrontend/spec/table.md README.md
+	tclsh scripts/results.tcl build/signoff/lomfiberfrontend/spec/table.md README.md signoff/*.toml
 
 # ============================================================================
 # Recorded sweeps

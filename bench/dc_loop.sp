@@ -1,4 +1,4 @@
-* dc_loop : offset-cancellation loop gain at an average photocurrent
+dc_loop : offset-cancellation loop gain at an average photocurrent
 * ----------------------------------------------------------------------------
 * dc_loop.sp : offset loop gain and phase margin
 * ----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-* eye_high : high-range eye, 4 uApp PRBS7 at 250 Mb/s
+eye_high : high-range eye, 4 uApp PRBS7 at 250 Mb/s
 * ----------------------------------------------------------------------------
 * eye_high.sp : high-range eye over two PRBS7 periods
 * ----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-* eye_low : low-range eye, 100 uApp PRBS7 at 250 Mb/s
+eye_low : low-range eye, 100 uApp PRBS7 at 250 Mb/s
 * ----------------------------------------------------------------------------
 * eye_low.sp : low-range eye over two PRBS7 periods
 * ----------------------------------------------------------------------------

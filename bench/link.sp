@@ -1,4 +1,4 @@
-* link : wake-up on light and one PRBS7 period through the whole receiver
+link : wake-up on light and one PRBS7 period through the whole receiver
 * ----------------------------------------------------------------------------
 * link.sp : receiver with the sequencer, dark, light, dark
 * ----------------------------------------------------------------------------

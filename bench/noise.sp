@@ -1,4 +1,4 @@
-* noise : input-referred noise, high range, whole receiver
+noise : input-referred noise, high range, whole receiver
 * ----------------------------------------------------------------------------
 * noise.sp : input-referred noise from 1 kHz to 250 MHz
 * ----------------------------------------------------------------------------

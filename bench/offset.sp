@@ -1,4 +1,4 @@
-* offset : residual output offset in the dark, loop closed
+offset : residual output offset in the dark, loop closed
 * ----------------------------------------------------------------------------
 * offset.sp : residual differential output offset, no trim
 * ----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-* power : supply power with rx_en high, then sleep current
+power : supply power with rx_en high, then sleep current
 * ----------------------------------------------------------------------------
 * power.sp : active power and sleep current from a transient
 * ----------------------------------------------------------------------------

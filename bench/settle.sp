@@ -1,4 +1,4 @@
-* settle : offset-loop settling after wake and light steps
+settle : offset-loop settling after wake and light steps
 * ----------------------------------------------------------------------------
 * settle.sp : offset-loop settling from sleep and across light steps
 * ----------------------------------------------------------------------------

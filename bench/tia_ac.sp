@@ -1,4 +1,4 @@
-* tia_ac : TIA transimpedance and bandwidth, whole receiver, loop closed
+tia_ac : TIA transimpedance and bandwidth, whole receiver, loop closed
 * ----------------------------------------------------------------------------
 * tia_ac.sp : transimpedance and bandwidth at the DC point
 * ----------------------------------------------------------------------------

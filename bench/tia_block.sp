@@ -1,3 +1,4 @@
+tia_block : TIA alone with the photodiode model
 * ----------------------------------------------------------------------------
 * tia_block.sp : TIA alone with the photodiode, both ranges
 * ----------------------------------------------------------------------------

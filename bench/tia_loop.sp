@@ -1,3 +1,4 @@
+tia_loop : TIA differential loop gain in both ranges
 * ----------------------------------------------------------------------------
 * tia_loop.sp : TIA differential loop gain and phase margin
 * ----------------------------------------------------------------------------

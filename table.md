@@ -1,3 +1,3 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| a | b | c | d | e | f | g | h |
+| Gain | b | c | d | e | f | g | h |
