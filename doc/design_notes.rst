@@ -2,10 +2,13 @@ Design notes
 ============
 
 Each entry records a design failure met while the blocks were built, its
-cause and the fix. Figures come from schematic simulations.
+cause and the fix. Every figure comes from a schematic simulation, and each
+section names the benches that made its figures.
 
 1. Post-amplifier
 -----------------
+
+Figures come from the postamp_cell bench.
 
 1.1 Too little gain at ff_hot
    The first cell (pair 4 x 15 um, larger load) swung 1.19 V and gave only
@@ -17,6 +20,12 @@ cause and the fix. Figures come from schematic simulations.
 
 2. Offset loop
 --------------
+
+Entries 2.1 to 2.11 were measured on scratch decks that closed the loop
+through a stand-in TIA (a 2 kohm or 300 ohm transimpedance with a 250 MHz
+pole), the real post-amplifier and ideal bias currents; they are not
+committed. Entries 2.12 to 2.14 come from the offset bench on the whole
+receiver.
 
 2.1 No headroom for the Ms gate
    The Ms gate sits at 0.33 to 0.45 V at ss_cold, while the post-amplifier
@@ -90,6 +99,9 @@ cause and the fix. Figures come from schematic simulations.
 3. Light detector and bias
 --------------------------
 
+Figures come from the detect bench, and for 3.5 and 3.8 from the link
+bench on the whole receiver.
+
 3.1 No assert at ss_cold
    The comparator's first stage swung about 0.65 V, too little to turn on
    the pmos second stage. The comparator inputs were lowered to about 0.8 V
@@ -140,6 +152,8 @@ cause and the fix. Figures come from schematic simulations.
 4. Sequencer
 ------------
 
+Found with the seq_smoke bench.
+
 4.1 Clock counted 1.5 times too fast in d_cosim
    An adc_bridge with a band between in_low and in_high passes 0, X, 1, which
    the Verilog counts as two rising edges. Every bridge into the sequencer
@@ -147,6 +161,8 @@ cause and the fix. Figures come from schematic simulations.
 
 5. Testbenches
 --------------
+
+Figures come from the link bench.
 
 5.1 Link transient stalled at 15.78 us
    The 25 MHz clock's falling edge fell exactly on a breakpoint of the light
@@ -168,6 +184,9 @@ cause and the fix. Figures come from schematic simulations.
 
 6. TIA
 ------
+
+Figures come from the tia_block bench, and for 6.2 from the tia_loop
+bench.
 
 6.1 Noise over the limit at 5 mS a side
    With the planned 5 mS a side the TIA alone gave more than 250 nA rms,
