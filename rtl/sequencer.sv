@@ -59,7 +59,7 @@ module sequencer #(
     // The timer counts clocks since the last state change, which disturbs
     // the detector. SLEEP blanks longer than ACTIVE because the sleep path
     // lifts the cathode and pushes charge onto pd_bias, which then takes
-    // about 3 us to bleed through the detector's diode.
+    // up to about 3 us to bleed through the detector's diode.
 
     assign blanked   = (state == SLEEP)  ? (timer < TIMER_WIDTH'(SLEEP_BLANK_CYCLES)) :
                        (state == ACTIVE) ? (timer < TIMER_WIDTH'(BLANK_CYCLES)) : 1'b0;

@@ -78,7 +78,7 @@ proc wave::at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# Times at which a logic-level column crosses half the supply upwards
+# Times at which a column crosses the threshold upwards
 proc wave::rises {times values threshold} {
     set found {}
     set previous [lindex $values 0]
