@@ -3,20 +3,21 @@
 # ----------------------------------------------------------------------------
 
 CONFIG   := signoff/lomfiberfrontend.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc
 PRBS     := tclsh scripts/prbs7_pwl.tcl
 
-.PHONY: all tools build stimuli sim test unit signoff lock results link-sweep clean
+.PHONY: all tools build layout stimuli sim test unit signoff lock results link-sweep clean
 
 all: build
 
 # ============================================================================
 # Tools
 # ============================================================================
-# signoff, ngspice with XSPICE and the PDK come with the machine. Debian
+# signoff, Magic, ngspice with XSPICE and the PDK come with the machine. Debian
 # packages stand in for the others where they are missing.
 
-PACKAGES := tclsh:tcl make:make patch:patch iverilog:iverilog ngspice:ngspice
+PACKAGES := tclsh:tcl make:make patch:patch git:git iverilog:iverilog ngspice:ngspice
 
 tools:
 	@missing=""; for entry in $(PACKAGES); do \
@@ -24,17 +25,35 @@ tools:
 	done; \
 	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
 	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed"; exit 1; }
+	@command -v magic >/dev/null 2>&1 || { echo "magic is not installed"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "no sky130A under PDK_ROOT"; exit 1; }
 
 # ============================================================================
 # Build
 # ============================================================================
 
-build: tools build/sequencer.vvp
+build: tools build/sequencer.vvp layout
 
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# ============================================================================
+# Layout
+# ============================================================================
+# Each drawn cell has one Magic script in layout/, which writes its GDS
+# into build/gds. GDS is never committed.
+
+MAGICRC  := $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(DRAWN)
+
+build/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null \
+	    || { tail -n 20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -n 20 build/gds/$*.log; exit 1; }
 
 stimuli: $(STIMULI)
 
@@ -54,8 +73,13 @@ sim: build
 unit:
 	tclsh tests/all.tcl
 
+# Every configuration runs even after one fails, and the first failure
+# decides the exit status.
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 lock:
 	signoff lock
