@@ -82,10 +82,11 @@ xcf_n       outn       in_rep     sky130_fd_pr__cap_mim_m3_1   w=5.77  l=5.77
 xrfl_p      outp       low_p      vss        sky130_fd_pr__res_high_po    w=2.85  l=3.65
 xrfl_n      outn       low_n      vss        sky130_fd_pr__res_high_po    w=2.85  l=3.65
 
-xmlow_p_n   low_p      low_range  in         vss        sky130_fd_pr__nfet_01v8  w=40   l=0.15  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
-xmlow_p_p   low_p      high_range in         vdd_sw     sky130_fd_pr__pfet_01v8  w=80   l=0.15  nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22
-xmlow_n_n   low_n      low_range  in_rep     vss        sky130_fd_pr__nfet_01v8  w=40   l=0.15  nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
-xmlow_n_p   low_n      high_range in_rep     vdd_sw     sky130_fd_pr__pfet_01v8  w=80   l=0.15  nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22
+* pmos alone, because an nmos sees only about 0.4 V of gate drive at the
+* input common mode. About 100 ohm on at ss_cold (a quarter of RF_low) and
+* 40 ohm at ff_hot and 1.62 V.
+xmlow_p     low_p      high_range in         vdd_sw     sky130_fd_pr__pfet_01v8  w=128  l=0.15  nf=32 ad=18.56  as=19.72  pd=137.28 ps=145.86
+xmlow_n     low_n      high_range in_rep     vdd_sw     sky130_fd_pr__pfet_01v8  w=128  l=0.15  nf=32 ad=18.56  as=19.72  pd=137.28 ps=145.86
 
 * ============================================================================
 * Replica photodiode
