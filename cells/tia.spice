@@ -72,15 +72,19 @@ xstage2     vdd_sw     vss        mid_p      mid_n      outp       outn       ib
 * Feedback
 * ============================================================================
 
-xrfh_p      outp       in         vss        sky130_fd_pr__res_high_po    w=1.41  l=9.2
-xrfh_n      outn       in_rep     vss        sky130_fd_pr__res_high_po    w=1.41  l=9.2
+* RF_high in two series halves a side, so the halves sit in common centroid;
+* each half is 3.99 long, because its second head adds about 220 ohm
+xrfh_p1     outp       rfh_p      vss        sky130_fd_pr__res_high_po_1p41  l=3.99
+xrfh_p2     rfh_p      in         vss        sky130_fd_pr__res_high_po_1p41  l=3.99
+xrfh_n1     outn       rfh_n      vss        sky130_fd_pr__res_high_po_1p41  l=3.99
+xrfh_n2     rfh_n      in_rep     vss        sky130_fd_pr__res_high_po_1p41  l=3.99
 
 xcf_p       outp       in         sky130_fd_pr__cap_mim_m3_1   w=5.77  l=5.77
 xcf_n       outn       in_rep     sky130_fd_pr__cap_mim_m3_1   w=5.77  l=5.77
 
 * RF_low, switched on the input side, at the input common mode
-xrfl_p      outp       low_p      vss        sky130_fd_pr__res_high_po    w=2.85  l=3.65
-xrfl_n      outn       low_n      vss        sky130_fd_pr__res_high_po    w=2.85  l=3.65
+xrfl_p      outp       low_p      vss        sky130_fd_pr__res_high_po_2p85  l=3.65
+xrfl_n      outn       low_n      vss        sky130_fd_pr__res_high_po_2p85  l=3.65
 
 * pmos alone, because an nmos sees only about 0.4 V of gate drive at the
 * input common mode. About 100 ohm on at ss_cold (a quarter of RF_low) and
@@ -97,16 +101,5 @@ xcrep1      in_rep     pd_bias    sky130_fd_pr__cap_mim_m3_1   w=22.76  l=22.76
 xcrep2      in_rep     pd_bias    sky130_fd_pr__cap_mim_m3_1   w=22.76  l=22.76
 xcrep3      in_rep     pd_bias    sky130_fd_pr__cap_mim_m3_1   w=22.76  l=22.76
 xcrep4      in_rep     pd_bias    sky130_fd_pr__cap_mim_m3_1   w=22.76  l=22.76
-
-* ============================================================================
-* Wire-load estimates
-* ============================================================================
-
-cwire_in    in         vss        20f
-cwire_inrep in_rep     vss        20f
-cwire_midp  mid_p      vss        10f
-cwire_midn  mid_n      vss        10f
-cwire_outp  outp       vss        15f
-cwire_outn  outn       vss        15f
 
 .ends tia

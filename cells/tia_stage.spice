@@ -28,8 +28,8 @@ xmnics_n    nic_n  ib     vss    vss    sky130_fd_pr__nfet_01v8  w=10   l=0.5   
 xmin_p      xp     inp    tail1  vss    sky130_fd_pr__nfet_01v8  w=160  l=0.25  nf=16 ad=23.2   as=26.1   pd=164.6  ps=185.2
 xmin_n      xn     inn    tail1  vss    sky130_fd_pr__nfet_01v8  w=160  l=0.25  nf=16 ad=23.2   as=26.1   pd=164.6  ps=185.2
 
-xrd_p       vdd    xp     vss    sky130_fd_pr__res_high_po    w=2.85  l=3.75
-xrd_n       vdd    xn     vss    sky130_fd_pr__res_high_po    w=2.85  l=3.75
+xrd_p       vdd    xp     vss    sky130_fd_pr__res_high_po_2p85  l=3.75
+xrd_n       vdd    xn     vss    sky130_fd_pr__res_high_po_2p85  l=3.75
 
 * ============================================================================
 * Shunt-feedback stage
@@ -38,11 +38,11 @@ xrd_n       vdd    xn     vss    sky130_fd_pr__res_high_po    w=2.85  l=3.75
 xmfb_p      outp   xp     tail2  vss    sky130_fd_pr__nfet_01v8  w=24   l=0.15  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
 xmfb_n      outn   xn     tail2  vss    sky130_fd_pr__nfet_01v8  w=24   l=0.15  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
 
-xrf_p       outp   xp     vss    sky130_fd_pr__res_high_po    w=1.41  l=8.33
-xrf_n       outn   xn     vss    sky130_fd_pr__res_high_po    w=1.41  l=8.33
+xrf_p       outp   xp     vss    sky130_fd_pr__res_high_po_1p41  l=8.33
+xrf_n       outn   xn     vss    sky130_fd_pr__res_high_po_1p41  l=8.33
 
-xrl_p       vdd    outp   vss    sky130_fd_pr__res_high_po    w=1.41  l=4.57
-xrl_n       vdd    outn   vss    sky130_fd_pr__res_high_po    w=1.41  l=4.57
+xrl_p       vdd    outp   vss    sky130_fd_pr__res_high_po_1p41  l=4.57
+xrl_n       vdd    outn   vss    sky130_fd_pr__res_high_po_1p41  l=4.57
 
 * ============================================================================
 * Negative-impedance load
@@ -54,14 +54,5 @@ xmnic_p     outp   outn   nic_p  vss    sky130_fd_pr__nfet_01v8  w=8    l=0.15  
 xmnic_n     outn   outp   nic_n  vss    sky130_fd_pr__nfet_01v8  w=8    l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 xcnic       nic_p  nic_n  sky130_fd_pr__cap_mim_m3_1   w=3.39  l=3.39
-
-* ============================================================================
-* Wire-load estimates
-* ============================================================================
-
-cwire_xp    xp     vss    5f
-cwire_xn    xn     vss    5f
-cwire_outp  outp   vss    5f
-cwire_outn  outn   vss    5f
 
 .ends tia_stage

@@ -1,0 +1,1001 @@
+# ----------------------------------------------------------------------------
+# tia.tcl : drawn TIA with its two gain stages
+# ----------------------------------------------------------------------------
+# Run by make layout from the project root. Coordinates are in um.
+
+# ============================================================================
+# Drawing helpers
+# ============================================================================
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# Centres are put on the grid first, so that a contact keeps its full size.
+proc square {layer x y half} {
+    set x [grid $x]
+    set y [grid $y]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# li to metal1, with a pad wide enough for a horizontal bar
+proc mcon {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    square mcon $x $y 0.085
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+proc via1 {x y} {
+    square via1 $x $y 0.13
+    square m1 $x $y 0.16
+    square m2 $x $y 0.16
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.14
+    square m2 $x $y 0.19
+    square m3 $x $y 0.19
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.16
+    square m3 $x $y 0.25
+    square m4 $x $y 0.21
+}
+
+# stacks from metal1 up to metal3 or metal4
+proc via12 {x y} { via1 $x $y; via2 $x $y }
+proc via123 {x y} { via1 $x $y; via2 $x $y; via3 $x $y }
+proc via23 {x y} { via2 $x $y; via3 $x $y }
+
+# vertical and horizontal wires of a given width
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make $index
+}
+
+# ============================================================================
+# Devices
+# ============================================================================
+# Each device is a cell of its own, drawn by the kit's generator with its
+# origin at the centre. The gates get no mcon from the generator, so every
+# finger is tied only where an mcon is placed. Short gates are drawn at a
+# 0.55 pitch with contacts on both ends of every finger, which lets the two
+# halves of a common-centroid pair take their gates from opposite ends.
+
+array set shape {}
+array set placed {}
+
+proc mos {name type w l nf args} {
+    load $name
+    box values 0 0 0 0
+    set parameters [sky130::${type}_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters nf $nf
+    dict set parameters guard 0
+    dict set parameters viagate 0
+    set effective 0.185
+    if {$l < 0.26} {
+        set effective 0.26
+        dict set parameters min_effl 0.26
+        dict set parameters min_allc 0
+    }
+    foreach {key value} $args {
+        dict set parameters $key $value
+    }
+    sky130::${type}_draw $parameters
+    if {$nf > 1} {
+        set half [expr {max($l, $effective) / 2.0}]
+    } else {
+        set half [expr {$l / 2.0}]
+    }
+    set contact [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
+
+    # The generator centres the bounding box, so a device with its gate
+    # contacts on one end only sits off its origin.
+    set shift [expr {([dict get $parameters topc] - [dict get $parameters botc]) * ($contact + 0.035) / -2.0}]
+    set ::shape($name) [list [expr {2 * $half + 0.29}] $nf $w $contact $shift]
+}
+
+proc resistor {name type l} {
+    load $name
+    box values 0 0 0 0
+    set parameters [sky130::${type}_defaults]
+    dict set parameters l $l
+    dict set parameters guard 0
+    sky130::${type}_draw $parameters
+}
+
+proc mim {name side} {
+    load $name
+    box values 0 0 0 0
+    set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set parameters w $side
+    dict set parameters l $side
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+}
+
+# A device instance: cell, origin and orientation
+proc place {instance name x y {orientation 0}} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $name $orientation child 0 0
+    set ::placed($instance) [list $name $x $y]
+}
+
+# finger k and diffusion region j of a placed transistor, counted from the left
+proc fx {instance k} {
+    lassign $::placed($instance) name x y
+    lassign $::shape($name) pitch nf
+    return [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+}
+
+proc rx {instance j} {
+    lassign $::placed($instance) name x y
+    lassign $::shape($name) pitch nf
+    return [expr {$x + ($j - $nf / 2.0) * $pitch}]
+}
+
+# gate contact row (top or bottom) and diffusion edge of a placed transistor
+proc gy {instance side} {
+    lassign $::placed($instance) name x y
+    lassign $::shape($name) pitch nf w contact shift
+    set offset [expr {$w / 2.0 + $contact}]
+    return [expr {$side eq "top" ? $y + $shift + $offset : $y + $shift - $offset}]
+}
+
+proc edge {instance side} {
+    lassign $::placed($instance) name x y
+    lassign $::shape($name) pitch nf w contact shift
+    return [expr {$side eq "top" ? $y + $shift + $w / 2.0 : $y + $shift - $w / 2.0}]
+}
+
+# via1 on the stripes of the listed regions, at height y
+proc tap_regions {instance regions y} {
+    foreach j $regions {
+        via1 [rx $instance $j] $y
+    }
+}
+
+# mcon on the gate contacts of the listed fingers, and a metal1 bar across them
+proc gate_bar {instance fingers side x1 x2} {
+    set y [gy $instance $side]
+    foreach k $fingers {
+        mcon [fx $instance $k] $y
+    }
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+# A dummy finger's gate joined in li to the stripe of region j beside it
+proc dummy_gate {instance k j side} {
+    set x [fx $instance $k]
+    set xs [rx $instance $j]
+    set y [gy $instance $side]
+    set y0 [edge $instance $side]
+    if {$side eq "top"} {
+        rect li [expr {min($x, $xs) - 0.165}] [expr {$y - 0.085}] [expr {max($x, $xs) + 0.165}] [expr {$y + 0.085}]
+        rect li [expr {$xs - 0.085}] [expr {$y0 - 0.1}] [expr {$xs + 0.085}] [expr {$y + 0.085}]
+    } else {
+        rect li [expr {min($x, $xs) - 0.165}] [expr {$y - 0.085}] [expr {max($x, $xs) + 0.165}] [expr {$y + 0.085}]
+        rect li [expr {$xs - 0.085}] [expr {$y - 0.085}] [expr {$xs + 0.085}] [expr {$y0 + 0.1}]
+    }
+}
+
+# p-tap or n-tap ring through contact centres x1 y1 x2 y2, with metal1 on
+# every side; the top and bottom strips stop short of the corners, where
+# their mcons would meet those of the sides. An n-tap ring also paints the
+# nwell within it.
+proc ring {name kind x1 y1 x2 y2} {
+    load $name
+    box values 0 0 0 0
+    if {$kind eq "p"} {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } else {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    }
+    set parameters [dict merge $sky130::ruleset $types {viagb 80 viagt 80 viagl 100 viagr 100 full_metal 1}]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# ============================================================================
+# Gain stage: devices
+# ============================================================================
+
+mos      tia_stage_bias sky130_fd_pr__nfet_01v8 2  0.5  26 botc 0
+mos      tia_stage_pair sky130_fd_pr__nfet_01v8 10 0.25 34
+mos      tia_stage_fb   sky130_fd_pr__nfet_01v8 6  0.15 10
+mos      tia_stage_nic  sky130_fd_pr__nfet_01v8 4  0.15 4
+resistor tia_stage_rd   sky130_fd_pr__res_high_po_2p85 3.75
+resistor tia_stage_rf   sky130_fd_pr__res_high_po_1p41 8.33
+resistor tia_stage_rl   sky130_fd_pr__res_high_po_1p41 4.57
+mim      tia_stage_cnic 3.39
+set stage_ring [ring tia_stage_ring p -12.6 -2.6 12.6 46.6]
+
+# ============================================================================
+# Gain stage: floorplan
+# ============================================================================
+# Four rows of the bias mirror at the bottom, the input pair above them,
+# the shunt-feedback pair between the two negative-impedance devices, and
+# the loads and feedback resistors on top. The p half of every pair sits on
+# the left, except where the outputs cross over to the other side.
+
+load tia_stage
+set rows {rowD 0.0 rowC 3.5 rowB 7.0 rowA 10.5}
+foreach {row y} $rows {
+    place $row tia_stage_bias 0 $y
+}
+set yP 17.7
+set yF 27.0
+set yN 26.0
+place pair  tia_stage_pair 0    $yP
+place fb    tia_stage_fb   0    $yF
+place nic_a tia_stage_nic  -5.0 $yN
+place nic_b tia_stage_nic  5.0  $yN
+place rf_p  tia_stage_rf   0    31.8  90
+place rf_n  tia_stage_rf   0    34.2  90
+place rd_p  tia_stage_rd   -8.2 40.155
+place rl_n  tia_stage_rl   -4.5 40.565
+place rl_p  tia_stage_rl   4.5  40.565
+place rd_n  tia_stage_rd   8.2  40.155
+place cnic  tia_stage_cnic 0    18.5
+place ring  tia_stage_ring {*}$stage_ring
+
+# ============================================================================
+# Gain stage: bias mirror
+# ============================================================================
+# 104 fingers of 2/0.5 in four rows of 26, all on ib. Drains share a region
+# between two fingers; the negative-impedance sources take five fingers
+# each from the ends of the top row.
+
+proc range_of {first last {step 2}} {
+    set list {}
+    for {set j $first} {$j <= $last} {incr j $step} {
+        lappend list $j
+    }
+    return $list
+}
+
+set even [range_of 0 26]
+set odd  [range_of 1 25]
+set tracks {lo -0.55 mid 0.0 hi 0.55}
+
+foreach {row y} $rows {
+    set vss [expr {$row eq "rowA" ? $odd : $even}]
+    foreach j $vss {
+        set x [rx $row $j]
+        rect m1 [expr {$x - 0.115}] [expr {$y - 1.5}] [expr {$x + 0.115}] [expr {$y - 0.9}]
+    }
+    rect m1 -12.6 [expr {$y - 1.9}] 12.6 [expr {$y - 1.4}]
+    gate_bar $row [range_of 0 25 1] top -11.36 10.5
+    via1 -11.2 [gy $row top]
+}
+vwire m2 -11.2 0.55 [gy rowA top] 0.32
+
+proc strap {row track regions x1 x2} {
+    set y [expr {[lindex $::placed($row) 2] + [dict get $::tracks $track]}]
+    tap_regions $row $regions $y
+    hwire m2 $y $x1 $x2 0.32
+    return $y
+}
+
+# row A: negative-impedance sources at the ends, tail between
+strap rowA hi {0 2 4} [rx rowA 0] [rx rowA 4]
+strap rowA hi {22 24 26} [rx rowA 22] [rx rowA 26]
+strap rowA lo [range_of 6 20] [rx rowA 6] [rx rowA 20]
+
+# rows B and C: tail
+strap rowB lo $odd [rx rowB 1] [rx rowB 25]
+strap rowC lo $odd [rx rowC 1] [rx rowC 25]
+
+# row D: feedback pair tail, reference in the middle
+strap rowD lo {1 3 5 7 9 17 19 21 23 25} [rx rowD 1] [rx rowD 25]
+strap rowD hi {11 15} -11.2 [rx rowD 15]
+strap rowD mid {13} [rx rowD 13] [rx rowD 13]
+
+# ============================================================================
+# Gain stage: input pair
+# ============================================================================
+# 34 fingers of 10/0.25: a dummy at each end, and 16 finger pairs in the
+# order A B B A A B B A ... about the centre. A (inp) takes its gates from
+# the top, B (inn) from the bottom. The tail lies between every pair.
+
+set pairs_a {1 4 5 8 9 12 13 16}
+set fingers_a {}
+set fingers_b {}
+set drains_a {}
+set drains_b {}
+for {set k 1} {$k <= 16} {incr k} {
+    if {$k in $pairs_a} {
+        lappend fingers_a [expr {2 * $k - 1}] [expr {2 * $k}]
+        lappend drains_a [expr {2 * $k}]
+    } else {
+        lappend fingers_b [expr {2 * $k - 1}] [expr {2 * $k}]
+        lappend drains_b [expr {2 * $k}]
+    }
+}
+set tails [concat 0 [range_of 1 33] 34]
+
+gate_bar pair $fingers_a top -11.16 [expr {[fx pair 32] + 0.145}]
+gate_bar pair $fingers_b bottom -11.16 [expr {[fx pair 32] + 0.145}]
+dummy_gate pair 0 0 top
+dummy_gate pair 33 34 top
+
+tap_regions pair $drains_a [expr {$yP + 3.8}]
+hwire m2 [expr {$yP + 3.8}] [rx pair 2] [rx pair 32] 0.32
+tap_regions pair $drains_b [expr {$yP + 3.0}]
+hwire m2 [expr {$yP + 3.0}] [rx pair 2] 7.6 0.32
+foreach dy {-2.2 -3.0 -3.8} {
+    tap_regions pair $tails [expr {$yP + $dy}]
+    hwire m2 [expr {$yP + $dy}] [rx pair 0] [rx pair 34] 0.32
+}
+
+# tail down to the mirror
+foreach x {-4.74 0 4.74} {
+    set bottom [expr {$x == 0 ? 0.0 : 2.95}]
+    vwire m3 $x $bottom [expr {$yP - 3.0}] 0.5
+    foreach {row y} $rows {
+        if {$row eq "rowD" && $x != 0} continue
+        set track [expr {$row eq "rowD" ? 0.0 : -0.55}]
+        via2 $x [expr {$y + $track}]
+    }
+    foreach dy {-3.0 -3.8} {
+        via2 $x [expr {$yP + $dy}]
+    }
+}
+
+# ============================================================================
+# Gain stage: feedback and negative-impedance pairs
+# ============================================================================
+# The feedback pair has 10 fingers of 6/0.15 in the order D A B B B B A D
+# with the pairs A A and B B sharing their drains. Each negative-impedance
+# device has two fingers of 4/0.15 between two dummies, and the two sit
+# mirrored about the feedback pair.
+
+gate_bar fb {1 2 7 8} top -7.76 [expr {[fx fb 8] + 0.145}]
+gate_bar fb {3 4 5 6} bottom [expr {[fx fb 3] - 0.145}] 7.76
+dummy_gate fb 0 0 top
+dummy_gate fb 9 10 top
+
+gate_bar nic_a {1 2} top -6.66 [expr {[fx nic_a 2] + 0.145}]
+gate_bar nic_b {1 2} top [expr {[fx nic_b 1] - 0.145}] 6.66
+foreach device {nic_a nic_b} {
+    dummy_gate $device 0 0 top
+    dummy_gate $device 3 4 top
+}
+
+# feedback tail
+tap_regions fb {0 1 3 5 7 9 10} 29.0
+hwire m2 29.0 -8.5 8.5 0.32
+
+# outputs
+tap_regions fb {2 8} 24.5
+via1 [rx nic_a 2] 24.5
+hwire m2 24.5 [rx nic_a 2] 6.5 0.32
+tap_regions fb {4 6} 25.3
+via1 [rx nic_b 2] 25.3
+hwire m2 25.3 -6.5 [rx nic_b 2] 0.32
+
+# negative-impedance sources
+tap_regions nic_a {0 1 3 4} 27.2
+hwire m2 27.2 -9.7 [rx nic_a 4] 0.32
+tap_regions nic_b {0 1 3 4} 27.2
+hwire m2 27.2 [rx nic_b 0] 9.7 0.32
+
+# feedback tail and negative-impedance sources up from the mirror
+foreach x {-8.5 8.5} {
+    vwire m3 $x -0.55 29.0 0.4
+    via2 $x -0.55
+    via2 $x 29.0
+}
+foreach x {-9.7 9.7} {
+    vwire m3 $x 11.05 27.2 0.4
+    via2 $x 11.05
+    via2 $x 27.2
+    via3 $x 18.5
+}
+
+# source capacitor: top plate nic_p, bottom plate nic_n
+hwire m4 18.5 -9.7 -2.0 0.6
+hwire m4 18.5 2.3 9.7 0.6
+
+# ============================================================================
+# Gain stage: loads and feedback resistors
+# ============================================================================
+# xp and xn rise on metal3 at -7.6 and 7.6, the outputs at 6.5 (outp) and
+# -6.5 (outn), where they cross over for the negative-impedance gates.
+
+vwire m3 -7.6 [expr {$yP + 3.8}] 37.0 0.4
+via2 -7.6 [expr {$yP + 3.8}]
+via12 -7.6 30.275
+vwire m3 7.6 [expr {$yP + 3.0}] 37.0 0.4
+via2 7.6 [expr {$yP + 3.0}]
+via12 7.6 23.725
+
+vwire m3 6.5 24.5 48.6 0.4
+via2 6.5 24.5
+via12 6.5 28.275
+vwire m3 -6.5 25.3 48.6 0.4
+via2 -6.5 25.3
+via12 -6.5 28.275
+
+# feedback resistors across the middle
+via1 -5.2 31.8
+via2 -7.6 31.8
+hwire m2 31.8 -7.6 -5.2 0.32
+via1 5.2 31.8
+via2 6.5 31.8
+hwire m2 31.8 5.2 6.5 0.32
+via1 -5.2 34.2
+via2 -6.5 34.2
+hwire m2 34.2 -6.5 -5.2 0.32
+via1 5.2 34.2
+via2 7.6 34.2
+hwire m2 34.2 5.2 7.6 0.32
+
+# load bottoms
+via12 -7.6 37.0
+via12 7.6 37.0
+via2 -6.5 37.0
+via1 -4.5 37.0
+hwire m2 37.0 -6.5 -4.5 0.32
+via2 6.5 37.0
+via1 4.5 37.0
+hwire m2 37.0 4.5 6.5 0.32
+
+# load tops to vdd
+foreach x {-8.2 -4.5 4.5 8.2} {
+    via1 $x 43.5
+}
+hwire m2 43.5 -13.6 13.6 0.5
+
+# ============================================================================
+# Gain stage: ports
+# ============================================================================
+
+via1 -11.0 [gy pair top]
+hwire m2 [gy pair top] -13.6 -11.0 0.32
+via1 -11.0 [gy pair bottom]
+hwire m2 [gy pair bottom] -13.6 -11.0 0.32
+hwire m2 5.25 -13.6 -11.2 0.32
+
+pin vdd  m2 -13.6 43.25 -13.1 43.75 1
+pin vss  m1 -12.715 20.0 -12.485 21.0 2
+pin inp  m2 -13.6 [expr {[gy pair top] - 0.16}] -13.1 [expr {[gy pair top] + 0.16}] 3
+pin inn  m2 -13.6 [expr {[gy pair bottom] - 0.16}] -13.1 [expr {[gy pair bottom] + 0.16}] 4
+pin outp m3 6.3 48.3 6.7 48.8 5
+pin outn m3 -6.7 48.3 -6.3 48.8 6
+pin ib   m2 -13.6 5.09 -13.1 5.41 7
+
+# ============================================================================
+# TIA: devices
+# ============================================================================
+
+resistor tia_rfh    sky130_fd_pr__res_high_po_1p41 3.99
+resistor tia_rfl    sky130_fd_pr__res_high_po_2p85 3.65
+mim      tia_cf     5.77
+mos      tia_switch sky130_fd_pr__pfet_01v8 4 0.15 32
+set rfh_ring    [ring tia_rfh_ring p -37.5 28.0 -24.5 39.0]
+set switch_ring [ring tia_switch_ring n -41.5 9.2 -20.8 26.7]
+
+# ============================================================================
+# TIA: floorplan
+# ============================================================================
+# The two stages side by side, the feedback network on the left of the
+# first stage, the bias and supply header above, and the replica capacitor
+# below. The outputs of each stage leave on metal4 rails above the stages:
+# mid_p 49.4, mid_n 50.2, outn 51.0 and outp 51.8.
+
+load tia
+place stage1 tia_stage 0  0
+place stage2 tia_stage 31 0
+
+# ============================================================================
+# TIA: feedback network
+# ============================================================================
+# RF_high is six strips of 1.41 um: dummy, A, B, B, A, dummy. A is the outp
+# half and B the outn half, each two strips in series, joined at the top.
+# Both ends of each half meet the nets below the strips.
+
+set rfh_x {}
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {-31.0 + ($k - 2.5) * 1.89}]
+    lappend rfh_x $x
+    place rfh$k tia_rfh $x 33.5
+}
+lassign $rfh_x xd0 xa1 xb1 xb2 xa2 xd5
+place rfh_ring tia_rfh_ring {*}$rfh_ring
+
+# halves joined at the top: A in metal2 over B, B in metal1
+via1 $xa1 36.5
+via1 $xa2 36.5
+hwire m2 36.5 $xa1 $xa2 0.32
+rect m1 [expr {$xb1 + 0.5}] 36.1 [expr {$xb2 - 0.5}] 36.9
+
+# dummies shorted along their length and tied to the ring
+foreach {x side} [list $xd0 -37.5 $xd5 -24.5] {
+    rect m1 [expr {$x - 0.3}] 29.6 [expr {$x + 0.3}] 37.4
+    rect m1 [expr {min($x, $side)}] 33.2 [expr {max($x, $side)}] 33.8
+}
+
+# outer ends: outp and outn up to their rails, in and in_rep down to theirs
+via123 $xa1 30.5
+vwire m4 $xa1 30.5 51.8 0.4
+via123 $xb2 30.5
+vwire m4 $xb2 30.5 51.0 0.4
+via12 $xa2 30.5
+vwire m3 $xa2 30.5 12.425 0.4
+via2 $xa2 12.425
+via12 $xb1 30.5
+vwire m3 $xb1 30.5 22.975 0.4
+via2 $xb1 22.975
+
+# input rails into the first stage
+hwire m2 12.425 -45.5 -13.6 0.32
+hwire m2 22.975 [expr {-31.0 - 15.5 * 0.55}] -13.6 0.32
+
+# RF_low and its switches
+place rfl_p tia_rfl -42.5 33.5
+place rfl_n tia_rfl -20.0 33.5
+place switch_p tia_switch -31.0 12.425
+place switch_n tia_switch -31.0 22.975
+place switch_ring tia_switch_ring {*}$switch_ring
+
+set switch_odd  [range_of 1 31]
+set switch_even [range_of 0 32]
+tap_regions switch_p $switch_odd 12.425
+tap_regions switch_n $switch_odd 22.975
+tap_regions switch_p $switch_even 11.3
+hwire m2 11.3 -42.5 [rx switch_p 32] 0.32
+tap_regions switch_n $switch_even 21.85
+hwire m2 21.85 [rx switch_n 0] -20.0 0.32
+foreach {x y} {-42.5 11.3 -20.0 21.85} {
+    via2 $x $y
+    vwire m3 $x $y 31.5 0.4
+    via12 $x 31.5
+}
+
+# switch gates, high_range
+gate_bar switch_p [range_of 0 31 1] top -40.72 [expr {[fx switch_p 31] + 0.145}]
+gate_bar switch_n [range_of 0 31 1] top -40.72 [expr {[fx switch_n 31] + 0.145}]
+vwire m1 -40.6 [gy switch_p top] [gy switch_n top] 0.23
+
+# RF_low tops to the output rails
+via123 -42.5 35.6
+vwire m4 -42.5 35.6 41.5 0.4
+via123 -20.0 35.6
+vwire m4 -20.0 35.6 41.5 0.4
+
+# CF: top plate on the output, bottom plate on the input
+place cf_p tia_cf -42.5 44.0
+place cf_n tia_cf -20.0 44.0
+vwire m4 -43.0 44.0 51.8 0.4
+vwire m4 -20.5 44.0 51.0 0.4
+vwire m3 -45.5 42.0 12.425 0.4
+via2 -45.5 12.425
+vwire m3 -17.0 42.0 22.975 0.4
+via2 -17.0 22.975
+
+# ============================================================================
+# TIA: stage outputs
+# ============================================================================
+
+hwire m4 51.8 -43.0 37.5 0.4
+hwire m4 51.0 $xb2 24.5 0.4
+hwire m4 50.2 -6.5 16.0 0.4
+hwire m4 49.4 6.5 15.0 0.4
+foreach {x y} {6.5 49.4 -6.5 50.2 24.5 51.0 37.5 51.8} {
+    vwire m3 $x 48.6 $y 0.4
+    via3 $x $y
+}
+
+# mid_p and mid_n down to the second stage
+foreach {x y} {15.0 22.975 16.0 12.425} {
+    via3 $x [expr {$x == 15.0 ? 49.4 : 50.2}]
+    vwire m3 $x $y [expr {$x == 15.0 ? 49.4 : 50.2}] 0.4
+    via2 $x $y
+    hwire m2 $y $x 17.4 0.32
+}
+
+# ============================================================================
+# TIA: bias nfets
+# ============================================================================
+# One p-tap ring above the stages holds the sink mirror for the low range
+# (15 + 4 + 15 fingers of 2/0.5, sink_p at the left end, sink_n at the
+# right), the ib reference with the pbias source, and the small switches.
+# The switches have their drains on metal3 and their gates on metal2.
+
+mos tia_sink   sky130_fd_pr__nfet_01v8 2 0.5  34 botc 0
+mos tia_nref   sky130_fd_pr__nfet_01v8 4 1    5  botc 0
+mos tia_small1 sky130_fd_pr__nfet_01v8 1 0.15 1  botc 0
+mos tia_small2 sky130_fd_pr__nfet_01v8 2 0.15 1  botc 0
+set nbias_ring [ring tia_nbias_ring p -10.5 53.0 39.0 60.6]
+
+load tia
+place sink     tia_sink   5.0  56.5
+place nref     tia_nref   27.0 57.6
+place sink_off tia_small1 21.5 56.5
+place ref_off  tia_small1 32.0 56.5
+place off_n    tia_small2 34.5 56.5
+place high_n   tia_small1 36.8 56.5
+place nbias_ring tia_nbias_ring {*}$nbias_ring
+
+# vss: sources down to one bus across the ring
+foreach j [range_of 1 33] {
+    set x [rx sink $j]
+    rect m1 [expr {$x - 0.115}] 54.9 [expr {$x + 0.115}] 55.6
+}
+foreach {device j} {nref 1 nref 3 nref 5 sink_off 1 ref_off 1 off_n 1 high_n 1} {
+    set x [rx $device $j]
+    rect m1 [expr {$x - 0.115}] 54.9 [expr {$x + 0.115}] [expr {[edge $device bottom] + 0.1}]
+}
+rect m1 -10.5 54.6 39.0 55.1
+
+# sink mirror: drains on the lower track, the diode on the upper one
+gate_bar sink [range_of 0 33 1] top [expr {[fx sink 0] - 0.145}] [expr {[fx sink 33] + 0.145}]
+tap_regions sink [range_of 0 14] 55.95
+hwire m2 55.95 [rx sink 0] [rx sink 14] 0.32
+tap_regions sink [range_of 20 34] 55.95
+hwire m2 55.95 [rx sink 20] [rx sink 34] 0.32
+tap_regions sink {16 18} 57.05
+hwire m2 57.05 [rx sink 16] 19.5 0.32
+set tab [expr {[gy sink top] + 0.35}]
+rect m1 4.4 [gy sink top] 5.6 [expr {$tab + 0.16}]
+via1 5.0 $tab
+vwire m2 5.0 57.05 $tab 0.32
+
+# sink drains down to the mid rails
+foreach {x y} {2.0 49.4 8.0 50.2} {
+    via2 $x 55.95
+    vwire m3 $x 55.95 $y 0.4
+    via3 $x $y
+}
+hwire m4 49.4 2.0 6.5 0.4
+
+# reference: ib diode at the left end, pbias on the upper track
+gate_bar nref {0 1 2 3 4} top [expr {[rx nref 0] - 0.115}] [expr {[fx nref 4] + 0.145}]
+rect m1 [expr {[rx nref 0] - 0.115}] [edge nref top] [expr {[rx nref 0] + 0.115}] [gy nref top]
+tap_regions nref {2 4} 58.2
+hwire m2 58.2 22.5 [rx nref 4] 0.32
+via2 22.5 58.2
+
+# ib from the right edge to the diode and the reference's off switch
+via1 [rx nref 0] [gy nref top]
+hwire m2 [gy nref top] [rx nref 0] 54.8 0.32
+via12 [rx ref_off 0] 56.3
+vwire m3 [rx ref_off 0] 56.3 [gy nref top] 0.4
+via2 [rx ref_off 0] [gy nref top]
+
+# gates of the small switches, each with its via1 raised clear of the
+# stripes
+foreach device {sink_off ref_off off_n high_n} {
+    set x [fx $device 0]
+    set y [gy $device top]
+    mcon $x $y
+    rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y + 0.51}]
+    via1 $x [expr {$y + 0.35}]
+    set gate($device) [expr {$y + 0.35}]
+}
+
+# sink_off: drain on sink_bias in metal1, gate on high_range
+rect m1 19.5 56.185 [rx sink_off 0] 56.415
+via12 19.5 56.3
+vwire m2 [fx sink_off 0] 52.6 $gate(sink_off) 0.32
+
+# rx_off from the header side to the ref_off gate and the off_n drain
+hwire m2 58.8 15.5 [rx off_n 0] 0.32
+vwire m2 [fx ref_off 0] 58.8 $gate(ref_off) 0.32
+via12 [rx off_n 0] 56.3
+vwire m3 [rx off_n 0] 56.3 58.8 0.4
+via2 [rx off_n 0] 58.8
+via2 15.5 58.8
+
+# rx_en (off_n gate) and low_range (high_n gate) out to the right edge
+hwire m2 $gate(off_n) [fx off_n 0] 53.5 0.32
+hwire m2 $gate(high_n) [fx high_n 0] 52.5 0.32
+
+# high_range: high_n drain down to a rail below the ring, which runs out
+# to the switches of RF_low on the left
+via12 [rx high_n 0] 56.3
+vwire m3 [rx high_n 0] 56.3 52.6 0.4
+via2 [rx high_n 0] 52.6
+hwire m2 52.6 -48.0 49.28 0.32
+via2 -48.0 52.6
+vwire m3 -48.0 52.6 20.0 0.4
+via2 -48.0 20.0
+hwire m2 20.0 -48.0 -40.6 0.32
+via1 -40.6 20.0
+
+# ============================================================================
+# TIA: supply header
+# ============================================================================
+# 50 fingers of 10/0.15 in an nwell of its own on vdd, sources on the even
+# regions. The drains feed a metal4 plate that carries vdd_sw to every
+# block. off_p takes its gate from below, so its source can rise to the
+# vdd strap.
+
+mos tia_header sky130_fd_pr__pfet_01v8 10 0.15 50 botc 0
+mos tia_off_p  sky130_fd_pr__pfet_01v8 4  0.15 1  topc 0
+set vdd_ring [ring tia_vdd_ring n -15.5 61.6 17.5 77.0]
+
+load tia
+place header tia_header 0 67.5
+place off_p  tia_off_p  16.5 68.5
+place vdd_ring tia_vdd_ring {*}$vdd_ring
+
+gate_bar header [range_of 0 49 1] top [expr {[fx header 0] - 0.145}] 15.66
+foreach y {63.5 64.5} {
+    tap_regions header [range_of 1 49] $y
+    hwire m2 $y [rx header 1] [rx header 49] 0.32
+}
+foreach {y right} {70.5 15.0 71.5 16.9} {
+    tap_regions header [range_of 0 50] $y
+    hwire m2 $y -15.5 $right 0.32
+    via1 -15.5 $y
+}
+
+# off_p: source up to the vdd strap, drain and gate on metal3
+rect m1 [expr {[rx off_p 1] - 0.115}] [edge off_p top] [expr {[rx off_p 1] + 0.115}] 71.66
+via1 [rx off_p 1] 71.5
+rect m1 15.5 67.385 [rx off_p 0] 67.615
+via12 15.5 67.5
+vwire m3 15.5 58.8 [gy header top] 0.4
+via12 15.5 [gy header top]
+mcon [fx off_p 0] [gy off_p bottom]
+via12 [fx off_p 0] [gy off_p bottom]
+vwire m3 [fx off_p 0] [gy off_p bottom] 75.8 0.4
+via2 [fx off_p 0] 75.8
+
+# vdd plate over the header, vdd_sw plate below it
+rect m4 -14.0 70.0 14.0 72.0
+foreach x {-12.0 -6.0 0.0 6.0 12.0} {
+    foreach y {63.5 64.5 70.5 71.5} {
+        via23 $x $y
+    }
+}
+rect m4 -16.0 60.8 52.0 64.8
+
+# vdd_sw drops into the stages
+foreach x {-10.0 0.0 10.0 21.0 29.5 41.0} {
+    via3 $x 61.2
+    vwire m3 $x 61.2 43.5 0.6
+    via2 [expr {$x - 0.2}] 43.5
+    via2 [expr {$x + 0.2}] 43.5
+}
+
+# ============================================================================
+# TIA: bias pfets
+# ============================================================================
+# Three rows of 16 fingers of 2/1 on pbias in an nwell on vdd_sw:
+#   row 1: pref (12, the diode) and leg1 (4)
+#   row 2: leg2 (12) and leg1_hi (4)
+#   row 3: leg1_hi (4) and leg_sink (12)
+
+mos tia_pbias   sky130_fd_pr__pfet_01v8 2 1    16 botc 0
+mos tia_psmall1 sky130_fd_pr__pfet_01v8 1 0.15 1  botc 0
+mos tia_psmall2 sky130_fd_pr__pfet_01v8 2 0.15 1  botc 0
+set sw_ring [ring tia_sw_ring n 20.5 61.6 51.5 77.0]
+
+load tia
+set prows {prow1 65.0 prow2 68.6 prow3 72.2}
+foreach {row y} $prows {
+    place $row tia_pbias 33.5 $y
+}
+place pref_off tia_psmall1 47.0 65.55
+place sw1      tia_psmall2 47.0 68.6
+place sw_sink  tia_psmall2 47.0 72.2
+place high_p   tia_psmall2 49.5 68.6
+place sw_ring tia_sw_ring {*}$sw_ring
+
+foreach {row y} $prows {
+    foreach j [range_of 0 16] {
+        set x [rx $row $j]
+        rect m1 [expr {$x - 0.115}] [expr {$y - 1.5}] [expr {$x + 0.115}] [expr {$y - 0.9}]
+    }
+    rect m1 20.5 [expr {$y - 1.9}] 51.5 [expr {$y - 1.4}]
+    gate_bar $row [range_of 0 15 1] top 22.34 [expr {[fx $row 15] + 0.145}]
+    via1 22.5 [gy $row top]
+}
+vwire m2 22.5 64.45 [gy prow3 top] 0.32
+vwire m3 22.5 58.2 64.45 0.4
+via2 22.5 64.45
+
+# vdd_sw from the plate to the source buses and the well rings
+foreach {row y} $prows {
+    foreach x {25.0 42.0} {
+        via123 $x [expr {$y - 1.65}]
+    }
+}
+rect m4 24.5 63.2 42.5 71.2
+foreach x {20.5 51.5} {
+    via123 $x 62.5
+}
+
+# row 1: pbias (diode) on the upper track, ib_stage1 on the lower
+strap prow1 hi {1 3 5 11 13 15} 22.5 [rx pref_off 0]
+via1 [rx pref_off 0] 65.55
+strap prow1 lo {7 9} [rx prow1 7] [rx sw1 0]
+
+# row 2: ib_stage2 on the lower track, leg1 on the upper
+strap prow2 lo {1 3 5 11 13 15} [rx prow2 1] [rx prow2 15]
+strap prow2 hi {7 9} [rx prow2 7] [rx sw1 1]
+via1 [rx sw1 1] 69.15
+
+# row 3: leg_sink on the lower track, leg1 on the upper
+strap prow3 lo {1 3 5 11 13 15} [rx prow3 1] [rx sw_sink 1]
+via1 [rx sw_sink 1] 71.65
+strap prow3 hi {7 9} [rx prow3 7] [rx prow3 9]
+via2 33.5 69.15
+via2 33.5 72.75
+vwire m3 33.5 69.15 72.75 0.4
+
+# small pfets: sources on vdd_sw down to the buses
+foreach {device bus} {pref_off 63.35 high_p 66.95} {
+    set x [rx $device 1]
+    rect m1 [expr {$x - 0.115}] $bus [expr {$x + 0.115}] [edge $device bottom]
+}
+
+# ib_stage1 from row 1 to sw1, and down the left side of the first stage
+via2 [rx sw1 0] 64.45
+vwire m3 [rx sw1 0] 64.45 68.0 0.4
+via12 [rx sw1 0] 68.0
+via2 33.5 64.45
+vwire m3 33.5 64.45 62.0 0.4
+via2 33.5 62.0
+hwire m2 62.0 -14.6 33.5 0.32
+via2 -14.6 62.0
+vwire m3 -14.6 62.0 5.25 0.4
+via2 -14.6 5.25
+hwire m2 5.25 -14.6 -13.6 0.32
+
+# ib_stage2 from row 2 down the gap between the stages
+via2 27.0 68.05
+vwire m3 27.0 68.05 61.3 0.4
+via2 27.0 61.3
+hwire m2 61.3 14.0 27.0 0.32
+via2 14.0 61.3
+vwire m3 14.0 61.3 5.25 0.4
+via2 14.0 5.25
+hwire m2 5.25 14.0 17.4 0.32
+
+# sink_bias from sw_sink over the top and down to the sink diode
+via12 [rx sw_sink 0] 72.2
+vwire m3 [rx sw_sink 0] 72.2 75.0 0.4
+via2 [rx sw_sink 0] 75.0
+hwire m2 75.0 19.5 [rx sw_sink 0] 0.32
+via2 19.5 75.0
+vwire m3 19.5 75.0 56.3 0.4
+via2 19.5 57.05
+
+# high_range: high_p drain to the rail below and to the sw_sink gate
+via12 [rx high_p 0] 68.6
+vwire m3 [rx high_p 0] 52.6 [gy sw_sink top] 0.4
+via2 [rx high_p 0] 52.6
+mcon [fx sw_sink 0] [gy sw_sink top]
+via1 [fx sw_sink 0] [gy sw_sink top]
+hwire m2 [gy sw_sink top] [fx sw_sink 0] [rx high_p 0] 0.32
+via2 [rx high_p 0] [gy sw_sink top]
+
+# low_range: sw1 and high_p gates
+foreach device {sw1 high_p} {
+    mcon [fx $device 0] [gy $device top]
+}
+hwire m1 [gy sw1 top] [fx sw1 0] 50.5 0.23
+via1 50.5 [gy sw1 top]
+hwire m2 [gy sw1 top] 50.5 52.5 0.32
+
+# rx_en: pref_off gate and the top line from off_p
+mcon [fx pref_off 0] [gy pref_off top]
+via1 [fx pref_off 0] [gy pref_off top]
+hwire m2 [gy pref_off top] [fx pref_off 0] 53.5 0.32
+hwire m2 75.8 [fx off_p 0] 53.5 0.32
+
+# edge columns for the control ports
+foreach {x y1 y2} [list 52.5 $gate(high_n) [gy sw1 top] 53.5 $gate(off_n) 75.8] {
+    via2 $x $y1
+    via2 $x $y2
+    vwire m3 $x $y1 $y2 0.4
+}
+via2 53.5 [gy pref_off top]
+
+# ============================================================================
+# TIA: replica photodiode
+# ============================================================================
+# Four 22.76 um MIM capacitors, 4.2 pF from in_rep to pd_bias. The left
+# column is mirrored so that every bottom-plate strip faces outwards: the
+# top plates (in_rep) join in the middle and the strips (pd_bias) join
+# around the outside.
+
+mim tia_crep 22.76
+
+load tia
+foreach {name x y orientation} {crep1 -33.0 -19.0 h crep2 -7.0 -19.0 0 crep3 -33.0 -43.5 h crep4 -7.0 -43.5 0} {
+    place $name tia_crep $x $y $orientation
+}
+rect m4 -21.5 -54.0 -18.5 -8.0
+
+# in_rep down from its rail onto the top plates
+vwire m3 -17.0 22.975 -5.5 0.4
+via3 -17.0 -5.5
+vwire m4 -17.0 -5.5 -10.0 0.4
+
+# pd_bias: the strips and a bar below them
+vwire m4 -45.05 -57.0 -7.5 0.48
+vwire m4 5.05 -57.0 -7.5 0.48
+hwire m4 -57.0 -45.05 5.05 1.0
+
+# ============================================================================
+# TIA: supply links
+# ============================================================================
+
+# vss: stage rings to the bias ring, the feedback ring to the first stage
+foreach x {-4.5 26.0} {
+    vwire m1 $x 46.6 53.0 0.5
+}
+via1 -24.5 33.5
+via1 -12.6 33.5
+hwire m2 33.5 -24.5 -12.6 0.32
+
+# vdd_sw: the switch well through the first stage's supply strap
+via1 -20.8 26.0
+hwire m2 26.0 -20.8 -15.5 0.32
+via23 -15.5 26.0
+vwire m4 -15.5 26.0 43.5 0.4
+via23 -15.5 43.5
+hwire m2 43.5 -15.5 -13.6 0.32
+
+# ============================================================================
+# TIA: guard ring
+# ============================================================================
+
+# The generator marks the whole ring area as substrate, which would cover
+# the nwells inside, so that mark is erased again.
+set outer_ring [ring tia_outer_ring p -52.0 -60.0 56.5 79.0]
+box values -60um -75um 60um 75um
+erase psub
+load tia
+place outer_ring tia_outer_ring {*}$outer_ring
+
+via1 -52.0 38.0
+via1 -37.5 38.0
+hwire m2 38.0 -52.0 -37.5 0.32
+via1 39.0 54.0
+via1 56.5 54.0
+hwire m2 54.0 39.0 56.5 0.32
+vwire m1 31.0 -60.0 -2.6 0.5
+
+# ============================================================================
+# TIA: ports
+# ============================================================================
+
+pin vdd       m4 -2.0 70.5 2.0 71.5 1
+pin vss       m1 -52.115 0.0 -51.885 1.0 2
+pin in        m2 -45.6 12.3 -45.0 12.55 3
+pin in_rep    m2 -39.0 22.85 -38.5 23.1 4
+pin pd_bias   m4 -20.0 -57.4 -19.0 -56.6 5
+pin outp      m4 -43.0 51.65 -42.5 51.95 6
+pin outn      m4 -29.9 50.85 -29.4 51.15 7
+pin low_range m3 52.35 63.0 52.65 63.5 8
+pin rx_en     m3 53.35 70.0 53.65 70.5 9
+pin ib        m2 54.3 [expr {[gy nref top] - 0.15}] 54.8 [expr {[gy nref top] + 0.15}] 10
+
+select top cell
+gds write build/gds/tia.gds
+quit -noprompt
