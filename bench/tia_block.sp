@@ -5,18 +5,20 @@ tia_block : TIA alone with the photodiode model
 
 .include lib/photodiode.spice
 
-.param iavg = 0
-.param i0   = 5u
+.param ib_tia = 20u
+.param iavg   = 0
+.param i0     = 5u
 
 * ============================================================================
 * Supplies and controls
 * ============================================================================
+* ib_tia is the bias block's output at the corner; a configuration sets it.
 
 vdd       vdd        0          {vdd}
 vaux      aux        0          {vdd}
 ven       rx_en      0          {vdd}
 vrange    low_range  0          0
-ibias     aux        ib         20u
+ibias     aux        ib         {ib_tia}
 
 * ============================================================================
 * Photodiode and its anode node
