@@ -174,6 +174,25 @@ proc tap_regions {instance regions y} {
     }
 }
 
+# metal2 strap on one of three tracks across a row, with via1 on the
+# listed regions
+set tracks {lo -0.55 mid 0.0 hi 0.55}
+
+proc strap {row track regions x1 x2} {
+    set y [expr {[lindex $::placed($row) 2] + [dict get $::tracks $track]}]
+    tap_regions $row $regions $y
+    hwire m2 $y $x1 $x2 0.32
+}
+
+# every step-th integer from first to last
+proc range_of {first last {step 2}} {
+    set list {}
+    for {set j $first} {$j <= $last} {incr j $step} {
+        lappend list $j
+    }
+    return $list
+}
+
 # mcon on the gate contacts of the listed fingers, and a metal1 bar across them
 proc gate_bar {instance fingers side x1 x2} {
     set y [gy $instance $side]
@@ -201,7 +220,9 @@ proc dummy_gate {instance k j side} {
 # p-tap or n-tap ring through contact centres x1 y1 x2 y2, with metal1 on
 # every side; the top and bottom strips stop short of the corners, where
 # their mcons would meet those of the sides. An n-tap ring also paints the
-# nwell within it.
+# nwell within it. The generator marks the inside of a p-tap ring as
+# substrate, which would cover the nwells within the outer ring, so that
+# mark is erased.
 proc ring {name kind x1 y1 x2 y2} {
     load $name
     box values 0 0 0 0
@@ -212,6 +233,10 @@ proc ring {name kind x1 y1 x2 y2} {
     }
     set parameters [dict merge $sky130::ruleset $types {viagb 80 viagt 80 viagl 100 viagr 100 full_metal 1}]
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
+    if {$kind eq "p"} {
+        box values [expr {($x1 - $x2) / 2.0 - 1}]um [expr {($y1 - $y2) / 2.0 - 1}]um [expr {($x2 - $x1) / 2.0 + 1}]um [expr {($y2 - $y1) / 2.0 + 1}]um
+        erase psub
+    }
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
@@ -265,18 +290,8 @@ place ring  tia_stage_ring {*}$stage_ring
 # between two fingers; the negative-impedance sources take five fingers
 # each from the ends of the top row.
 
-proc range_of {first last {step 2}} {
-    set list {}
-    for {set j $first} {$j <= $last} {incr j $step} {
-        lappend list $j
-    }
-    return $list
-}
-
 set even [range_of 0 26]
 set odd  [range_of 1 25]
-set tracks {lo -0.55 mid 0.0 hi 0.55}
-
 foreach {row y} $rows {
     set vss [expr {$row eq "rowA" ? $odd : $even}]
     foreach j $vss {
@@ -288,13 +303,6 @@ foreach {row y} $rows {
     via1 -11.2 [gy $row top]
 }
 vwire m2 -11.2 0.55 [gy rowA top] 0.32
-
-proc strap {row track regions x1 x2} {
-    set y [expr {[lindex $::placed($row) 2] + [dict get $::tracks $track]}]
-    tap_regions $row $regions $y
-    hwire m2 $y $x1 $x2 0.32
-    return $y
-}
 
 # row A: negative-impedance sources at the ends, tail between
 strap rowA hi {0 2 4} [rx rowA 0] [rx rowA 4]
@@ -918,28 +926,33 @@ via2 53.5 [gy pref_off top]
 # ============================================================================
 # TIA: replica photodiode
 # ============================================================================
-# Four 22.76 um MIM capacitors, 4.2 pF from in_rep to pd_bias. The left
-# column is mirrored so that every bottom-plate strip faces outwards: the
-# top plates (in_rep) join in the middle and the strips (pd_bias) join
-# around the outside.
+# Four 22.76 um MIM capacitors in a row below the stages, 4.2 pF from in_rep
+# to pd_bias. Every other one is mirrored, so the top plates (in_rep) meet
+# in pairs and the bottom-plate strips (pd_bias) meet between the pairs and
+# at the ends. A metal4 line over the middle strips joins the two pairs.
 
 mim tia_crep 22.76
 
 load tia
-foreach {name x y orientation} {crep1 -33.0 -19.0 h crep2 -7.0 -19.0 0 crep3 -33.0 -43.5 h crep4 -7.0 -43.5 0} {
-    place $name tia_crep $x $y $orientation
+foreach {name x orientation} {crep1 -37.0 h crep2 -11.0 0 crep3 15.0 h crep4 41.0 0} {
+    place $name tia_crep $x -19.0 $orientation
 }
-rect m4 -21.5 -54.0 -18.5 -8.0
+rect m4 -25.5 -29.0 -22.5 -9.0
+rect m4 26.5 -29.0 29.5 -9.0
 
 # in_rep down from its rail onto the top plates
 vwire m3 -17.0 22.975 -5.5 0.4
 via3 -17.0 -5.5
-vwire m4 -17.0 -5.5 -10.0 0.4
+vwire m4 -17.0 -5.5 -8.5 0.4
+hwire m4 -6.7 -17.0 28.0 0.6
+vwire m4 28.0 -6.7 -9.5 0.6
 
 # pd_bias: the strips and a bar below them
-vwire m4 -45.05 -57.0 -7.5 0.48
-vwire m4 5.05 -57.0 -7.5 0.48
-hwire m4 -57.0 -45.05 5.05 1.0
+rect m4 0.81 -30.5 3.19 -7.5
+foreach x {-49.05 2.0 53.05} {
+    vwire m4 $x -32.5 -30.0 0.48
+}
+hwire m4 -32.5 -49.05 53.05 1.0
 
 # ============================================================================
 # TIA: supply links
@@ -965,11 +978,7 @@ hwire m2 43.5 -15.5 -13.6 0.32
 # TIA: guard ring
 # ============================================================================
 
-# The generator marks the whole ring area as substrate, which would cover
-# the nwells inside, so that mark is erased again.
-set outer_ring [ring tia_outer_ring p -52.0 -60.0 56.5 79.0]
-box values -60um -75um 60um 75um
-erase psub
+set outer_ring [ring tia_outer_ring p -52.0 -35.5 56.5 79.0]
 load tia
 place outer_ring tia_outer_ring {*}$outer_ring
 
@@ -979,7 +988,9 @@ hwire m2 38.0 -52.0 -37.5 0.32
 via1 39.0 54.0
 via1 56.5 54.0
 hwire m2 54.0 39.0 56.5 0.32
-vwire m1 31.0 -60.0 -2.6 0.5
+via1 43.6 20.0
+via1 56.5 20.0
+hwire m2 20.0 43.6 56.5 0.32
 
 # ============================================================================
 # TIA: ports
@@ -989,13 +1000,100 @@ pin vdd       m4 -2.0 70.5 2.0 71.5 1
 pin vss       m1 -52.115 0.0 -51.885 1.0 2
 pin in        m2 -45.6 12.3 -45.0 12.55 3
 pin in_rep    m2 -39.0 22.85 -38.5 23.1 4
-pin pd_bias   m4 -20.0 -57.4 -19.0 -56.6 5
+pin pd_bias   m4 -20.0 -32.9 -19.0 -32.1 5
 pin outp      m4 -43.0 51.65 -42.5 51.95 6
 pin outn      m4 -29.9 50.85 -29.4 51.15 7
 pin low_range m3 52.35 63.0 52.65 63.5 8
 pin rx_en     m3 53.35 70.0 53.65 70.5 9
 pin ib        m2 54.3 [expr {[gy nref top] - 0.15}] 54.8 [expr {[gy nref top] + 0.15}] 10
 
+# ============================================================================
+# TIA: netlist for the receiver's benches
+# ============================================================================
+# Magic's extraction with capacitance, in which the fingers of each
+# transistor that share all four nets are folded into one instance. m
+# multiplies the current and mult the area that sets the mismatch, so the
+# netlist simulates as the separate fingers do, several times faster. The
+# junction areas of a group are shared out evenly.
+
+proc fold_fingers {source target} {
+    set file [open $source]
+    set lines [split [read $file] \n]
+    close $file
+    set order {}
+    set others {}
+    foreach line $lines {
+        if {![regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\w+) (.*)$} $line -> name d g s b model rest]} {
+            lappend others $line
+            continue
+        }
+        set values [dict create]
+        foreach pair $rest {
+            lassign [split $pair =] key value
+            dict set values $key $value
+        }
+
+        # source and drain in a fixed order, with their areas
+        set sums [dict create ad 0 as 0 pd 0 ps 0]
+        if {[string compare $d $s] > 0} {
+            lassign [list $s $d] d s
+            set areas [list ad [dict get $values as] as [dict get $values ad] pd [dict get $values ps] ps [dict get $values pd]]
+        } else {
+            set areas [list ad [dict get $values ad] as [dict get $values as] pd [dict get $values pd] ps [dict get $values ps]]
+        }
+        set key [list $model $d $g $s $b [dict get $values w] [dict get $values l]]
+        if {![info exists group($key)]} {
+            lappend order $key
+            set group($key) [list $name 0 $sums]
+        }
+        lassign $group($key) first count sums
+        foreach {area value} $areas {
+            dict set sums $area [expr {[dict get $sums $area] + $value}]
+        }
+        set group($key) [list $first [incr count] $sums]
+    }
+
+    set file [open $target w]
+    foreach line $others {
+        if {[string match ".ends*" $line]} {
+            foreach key $order {
+                lassign $key model d g s b w l
+                lassign $group($key) first count sums
+                set each {}
+                foreach area {ad pd as ps} {
+                    lappend each [format "%s=%.6g" $area [expr {[dict get $sums $area] / $count}]]
+                }
+                puts $file "$first $d $g $s $b $model [join $each] w=$w l=$l m=$count mult=$count"
+            }
+        }
+        puts $file $line
+    }
+    close $file
+}
+
 select top cell
 gds write build/gds/tia.gds
+
+# The netlist is extracted from the GDS just written, as the sign-off
+# reads it; the drawn cells are renamed out of its way first.
+foreach cell [cellname list allcells] {
+    if {$cell ne "(UNNAMED)"} {
+        cellname rename $cell ${cell}_drawn
+    }
+}
+file mkdir build/gds/ext
+gds read build/gds/tia.gds
+load tia
+select top cell
+expand
+extract path build/gds/ext
+extract no resistance
+extract all
+ext2spice format ngspice
+ext2spice merge none
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -p build/gds/ext -o build/gds/ext/tia.spice
+fold_fingers build/gds/ext/tia.spice build/gds/tia.spice
 quit -noprompt
