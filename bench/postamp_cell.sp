@@ -3,6 +3,7 @@ postamp_cell : gain, swing and bandwidth of the loaded cells
 * postamp_cell.sp : loaded post-amplifier cells, gain and swing
 * ----------------------------------------------------------------------------
 
+.include cells/bias.spice
 .include cells/postamp.spice
 
 .param vid = 0
@@ -12,9 +13,16 @@ postamp_cell : gain, swing and bandwidth of the loaded cells
 * ============================================================================
 vdd   vdd   0     {vdd}
 vss   vss   0     0
-ven   rx_en 0     {vdd}
-* block bench stand-in for the bias block's post-amplifier branch
-iib   vdd   ib    20u
+ven   en    0     {vdd}
+ren   en    rx_en 50
+
+xbias vdd vss rx_en ib_tia ib_post ib_loop ib_det bias
+vmib  ib_post ib  0
+
+* other outputs end in their blocks' reference diodes
+xlt   ib_tia  ib_tia  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xll   ib_loop ib_loop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
+xld   ib_det  ib_det  vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ============================================================================
 * Input at the TIA output common mode
@@ -44,7 +52,9 @@ set num_threads=1
 
 op
 let supply_ma = -1000*i(vdd)
+let ib_ua = 1e6*i(vmib)
 echo "supply_ma = $&supply_ma"
+echo "ib_ua = $&ib_ua"
 ac dec 40 1meg 20g
 let a1 = db((v(xdut.o1p)-v(xdut.o1n))/(v(inp)-v(inn)))
 let a2 = db((v(xdut.o2p)-v(xdut.o2n))/(v(xdut.o1p)-v(xdut.o1n)))
