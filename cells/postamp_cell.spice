@@ -25,9 +25,17 @@ xmt   tail tg   vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9 
 * Input pair and loads
 * ============================================================================
 * Swing is tail current times load, about 0.7 V, because nfet_01v8 tops
-* out near 20 /V gm/Id and half the swing sets the gain.
-xm1   outp inp  tail vss  sky130_fd_pr__nfet_01v8 w=20   l=0.3  ad=5.8   as=5.8   pd=40.58 ps=40.58 m=4
-xm2   outn inn  tail vss  sky130_fd_pr__nfet_01v8 w=20   l=0.3  ad=5.8   as=5.8   pd=40.58 ps=40.58 m=4
+* out near 20 /V gm/Id and half the swing sets the gain. Each side is
+* eight 10 um fingers, as drawn in common centroid.
+xm1   outp inp  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=8
+xm2   outn inn  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=8
+
+* end dummies of the drawn pair and tail, held off; each shares one region
+* with a working finger, so only its outer region is counted
+xmdp1 tail vss  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=0     pd=20.58 ps=0
+xmdp2 tail vss  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=0     pd=20.58 ps=0
+xmdt  tail vss  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=0     pd=20.58 ps=0
+
 xrp   vdd  outp vss       sky130_fd_pr__res_high_po_1p41 l=1.75
 xrn   vdd  outn vss       sky130_fd_pr__res_high_po_1p41 l=1.75
 
