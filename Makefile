@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc
 PRBS     := tclsh scripts/prbs7_pwl.tcl
 
-.PHONY: all tools build layout stimuli sim test unit signoff lock results link-sweep clean
+.PHONY: all tools build layout pictures python-klayout stimuli sim test unit signoff lock results link-sweep clean
 
 all: build
 
@@ -54,6 +54,23 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null \
 	    || { tail -n 20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -n 20 build/gds/$*.log; exit 1; }
+
+# ============================================================================
+# Layout pictures
+# ============================================================================
+# A PNG of each drawn cell goes to doc/ and is committed. KLayout's Python
+# module renders it; pip installs the module where it is missing.
+
+PYTHON   := $(or $(PYTHON_EXE),python3)
+PICTURES := $(patsubst build/gds/%.gds,doc/%_layout.png,$(DRAWN))
+
+pictures: $(PICTURES)
+
+python-klayout:
+	@$(PYTHON) -c "import klayout.lay" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
+
+doc/%_layout.png: build/gds/%.gds scripts/layout_png.py | python-klayout
+	$(PYTHON) scripts/layout_png.py doc $<
 
 stimuli: $(STIMULI)
 
