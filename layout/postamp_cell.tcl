@@ -16,7 +16,7 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# li to metal1; the pad meets the 0.06 end rule on every side
+# li to metal1, with 0.06 of metal1 on every side
 proc mcon {x y} {
     square mcon $x $y 0.085
     square m1 $x $y 0.145
@@ -97,10 +97,9 @@ place postamp_cell_pinv 9.05  -3.02
 # Tail
 # ============================================================================
 # 17 fingers at a 0.79 pitch, the outer two dummies. Odd regions are
-# sources, even regions drains; the right dummy's outer region joins the
-# drains, so both dummies have shorted terminals.
+# sources and even regions drains. The right dummy's outer region joins
+# the drains, so each dummy has its source and drain on one net.
 
-set pitch 0.79
 proc tail_finger {k} { return [expr {($k - 8) * 0.79}] }
 proc tail_region {j} { return [expr {($j - 8.5) * 0.79}] }
 
