@@ -12,6 +12,8 @@ xcell3 vdd vss o2p  o2n  outp outn ib rx_en postamp_cell
 * ============================================================================
 * Wire load estimates
 * ============================================================================
+* Only the wires between the cells are estimated here, because the level
+* above places the cells. Each cell's own wiring comes from its layout.
 cw1p  o1p  vss  10f
 cw1n  o1n  vss  10f
 cw2p  o2p  vss  10f
