@@ -6,6 +6,10 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+
+# scratch files under build/, out of the tree
+configure -tmpdir [file join [file dirname $here] build tests]
+
 source [file join $here synth.tcl]
 
 set ui        4e-9

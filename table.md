@@ -1,3 +1,0 @@
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Gain | b | c | d | e | f | g | h |
