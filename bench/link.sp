@@ -3,8 +3,8 @@ link : wake-up on light and one PRBS7 period through the whole receiver
 * link.sp : receiver with the sequencer, dark, light, dark
 * ----------------------------------------------------------------------------
 * The sequencer runs in d_cosim. Its rx_en leaves through a standard-cell
-* buffer, as it will from the chip's logic. link.tcl reads link.txt with
-* the light starting at 1 us and going off after 5000 bits.
+* buffer, as it will from the chip's logic. link.tcl takes the start and
+* end of the light from the comment lines of the stimulus file.
 
 .include ../cells/lomfiberfrontend.spice
 .include ../cells/postamp.spice

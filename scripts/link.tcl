@@ -47,13 +47,34 @@ proc link::bits_correct {times values start ui valid period max_delay} {
     return $best
 }
 
+# The light's start, end and unit interval are the comment lines that
+# prbs7_pwl.tcl writes into the stimulus, so the bench and this script
+# never hold two copies of them.
+proc link::pattern {path} {
+    if {![file readable $path]} {
+        error "stimulus $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set timing {}
+    foreach key {pattern_start pattern_end ui} {
+        if {![regexp -line "^\\* $key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "stimulus $path gives no $key"
+        }
+        dict set timing $key $value
+    }
+    return $timing
+}
+
 proc link::main {arguments} {
     set path [lindex $arguments 0]
-    set options [options::parse {-ui 4e-9 -start "" -light_off "" -vdd "" -period 127 -max_delay 3} \
-                     [lrange $arguments 1 end] "link.tcl FILE -start SECONDS -light_off SECONDS -vdd VOLTS ?-ui SECONDS?"]
-    set ui [dict get $options -ui]
-    set start [dict get $options -start]
-    set light_off [dict get $options -light_off]
+    set options [options::parse {-stimulus "" -vdd "" -period 127 -max_delay 3} \
+                     [lrange $arguments 1 end] "link.tcl FILE -stimulus FILE -vdd VOLTS"]
+    set timing [pattern [dict get $options -stimulus]]
+    set ui [dict get $timing ui]
+    set start [dict get $timing pattern_start]
+    set light_off [dict get $timing pattern_end]
     set half [expr {[dict get $options -vdd] / 2.0}]
 
     set table [wave::read $path]

@@ -11,13 +11,33 @@ set here [file dirname [file normalize [info script]]]
 configure -tmpdir [file join [file dirname $here] build tests]
 
 source [file join $here synth.tcl]
+source [file join $here .. scripts link.tcl]
 
 set ui        4e-9
 set start     1e-6
 set vdd       1.8
 set bits      [prbs::prbs7 600]
 set record    [file join [temporaryDirectory] link_record.txt]
+set stimulus  [file join [temporaryDirectory] link_stimulus.inc]
 set script    [file join $here .. scripts link.tcl]
+set generator [file join $here .. scripts prbs7_pwl.tcl]
+
+# The records below share the timing of a stimulus made by the generator.
+exec tclsh $generator -name link_stimulus -start $start -bits 600 > $stimulus
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
 
 # Light from start for 600 bits, light_raw after 0.5 us, rx_en after 1 us,
 # light after the given time; received data as sent unless changed.
@@ -32,7 +52,7 @@ proc link_record {light_at {overrides {}} {amplitude 0.3} {rx_en_points ""}} {
                               light_raw [synth::step $vdd [expr {$start + 0.5e-6}] [expr {$light_off + 0.2e-6}]] \
                               rx_en $rx_en_points \
                               light [synth::step $vdd $light_at [expr {$light_off + 0.5e-6}]]]
-    return [exec tclsh $::script $record -start $start -light_off $light_off -vdd $vdd]
+    return [exec tclsh $::script $record -stimulus $::stimulus -vdd $vdd]
 }
 
 proc figure {text name} {
@@ -91,19 +111,56 @@ test link-never-valid {light that never rises gives no bits} -body {
     figure [link_record 0.9] bits_correct
 } -result 0
 
+# timing from the stimulus
+test link-pattern {the stimulus gives the light's start, end and unit interval} -body {
+    dict values [link::pattern $stimulus]
+} -result {1.000000e-06 3.400000e-06 4.000000e-09}
+
+test link-light-off-moves {a later light-off in the stimulus moves the dark count} -body {
+    set text [read_text $stimulus]
+    set late [write_text [file join [temporaryDirectory] late_stimulus.inc] \
+                  [string map {"pattern_end = 3.400000e-06" "pattern_end = 6.000000e-06"} $text]]
+    set off [expr {$start + 600 * $ui}]
+    set points [list {0.0 0.0} [list [expr {$start + 1e-6}] 0.0] [list [expr {$start + 1.0001e-6}] $vdd] \
+                    [list [expr {$off + 0.5e-6}] $vdd] [list [expr {$off + 0.5001e-6}] 0.0] \
+                    [list [expr {$off + 2e-6}] 0.0] [list [expr {$off + 2.0001e-6}] $vdd] {1.0 1.8}]
+    link_record [expr {$start + 1.2e-6}] {} 0.3 $points
+    figure [exec tclsh $script $record -stimulus $late -vdd $vdd] dark_wakeups
+} -result 0
+
+test link-stimulus-missing {a missing stimulus fails} -body {
+    exec tclsh $script $record -stimulus [file join [temporaryDirectory] none.inc] -vdd 1.8
+} -returnCodes error -match glob -result {*stimulus*missing*}
+
+test link-stimulus-no-end {a stimulus without its light-off line fails} -body {
+    set text [read_text $stimulus]
+    regsub -line {^\* pattern_end = .*$} $text {} text
+    exec tclsh $script $record -stimulus [write_text [file join [temporaryDirectory] cut_stimulus.inc] $text] -vdd 1.8
+} -returnCodes error -match glob -result {*gives no pattern_end*}
+
+test link-stimulus-garbled {a light-off that is no number fails} -body {
+    set text [read_text $stimulus]
+    set text [string map {"pattern_end = 3.400000e-06" "pattern_end = 3.4us"} $text]
+    exec tclsh $script $record -stimulus [write_text [file join [temporaryDirectory] bad_stimulus.inc] $text] -vdd 1.8
+} -returnCodes error -match glob -result {*gives no pattern_end*}
+
 # bad inputs
 test link-missing {a missing record fails} -body {
-    exec tclsh $script [file join [temporaryDirectory] none.txt] -start 1e-6 -light_off 3e-6 -vdd 1.8
+    exec tclsh $script [file join [temporaryDirectory] none.txt] -stimulus $stimulus -vdd 1.8
 } -returnCodes error -match glob -result {*missing*}
 
 test link-garbled {a garbled line fails} -body {
-    exec tclsh $script [file join $here cases garbled_wave.txt] -start 1e-6 -light_off 3e-6 -vdd 1.8
+    exec tclsh $script [file join $here cases garbled_wave.txt] -stimulus $stimulus -vdd 1.8
 } -returnCodes error -match glob -result {*not a number*}
 
 test link-no-column {a record without the logic columns fails} -body {
     synth::write $record [list vdiff [synth::nrz $bits $start $ui 0.3 2e-9 0.5e-9]]
-    exec tclsh $script $record -start 1e-6 -light_off 3e-6 -vdd 1.8
+    exec tclsh $script $record -stimulus $stimulus -vdd 1.8
 } -returnCodes error -match glob -result {*no column light_raw*}
 
 removeFile link_record.txt
+removeFile link_stimulus.inc
+removeFile late_stimulus.inc
+removeFile cut_stimulus.inc
+removeFile bad_stimulus.inc
 cleanupTests
