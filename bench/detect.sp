@@ -46,7 +46,8 @@ ehalf  half 0  vddd 0  0.5
 * ============================================================================
 * Sleep current is read in the dark before rx_en rises. The step to iph_ua
 * comes at 100 us, once pd_bias has settled in the dark, and gives the wake
-* time. A slow ramp to 2 uA and back then gives the two thresholds.
+* time. A slow ramp to 2 uA and back then gives the two thresholds, and
+* light_raw at the end of the ramp shows the detector released.
 
 ipd    jk   ja   pwl(0 0  100u 0  100.0005u {iph_ua*1u}  140u {iph_ua*1u}  140.0005u 0
 +                   160u 0  360u 2u  560u 0)
@@ -79,6 +80,7 @@ meas tran t_on   when v(light_raw)=v(half) rise=1 from=160u to=360u
 meas tran t_off  when v(light_raw)=v(half) fall=1 from=360u to=560u
 meas tran raw_v  find v(light_raw) at=139.9u
 meas tran half_v find v(half) at=139.9u
+meas tran raw_dark find v(light_raw) at=559.9u
 if t_wake > 0
   let wake_us = (t_wake - 100e-6)*1e6
   echo "wake_us = $&wake_us"
@@ -94,6 +96,10 @@ end
 
 let light = raw_v gt half_v
 echo "light_raw = $&light"
+
+* light_raw once the ramp is back in the dark, 0 for a released detector
+let light_dark = raw_dark gt half_v
+echo "light_raw_dark = $&light_dark"
 .endc
 
 .end
