@@ -47,9 +47,8 @@ proc link::bits_correct {times values start ui valid period max_delay} {
     return $best
 }
 
-# The light's start, end and unit interval are the comment lines that
-# prbs7_pwl.tcl writes into the stimulus, so the bench and this script
-# never hold two copies of them.
+# The light's start, end and unit interval come from the comment lines
+# that prbs7_pwl.tcl writes into the stimulus.
 proc link::pattern {path} {
     if {![file readable $path]} {
         error "stimulus $path is missing"
