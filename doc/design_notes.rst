@@ -182,6 +182,28 @@ Figures come from the link bench.
    ended 4 us early. The stimuli are regenerated with make -B stimuli and a
    test compares them with the generator's output.
 
+5.4 Light-off time written twice
+   The link bench's light-off time stood in the post script's arguments
+   and again, through the bit count, in the Makefile, so one could change
+   without the other. The generator now writes the pattern's start, end
+   and unit interval into the stimulus as comment lines, and link.tcl
+   reads them from there and fails where one is missing.
+
+5.5 Offset settling read too short
+   The settle bench took the last crossing of 0.1 V with ``cross=last``,
+   which found the rising crossing at the step, so a loop stuck at the
+   rail read 0.00085 us. Each window is now read up to the last sample at
+   or above 0.1 V, and a window that never settles reads its whole
+   length. The planted fault ``offset_low_sources_open`` reads 20 us
+   against 10.24 us with the new measure.
+
+5.6 Test files left in the tree
+   tcltest's temporary directory defaults to the working directory, so
+   the measurement tests wrote ``readme.md``, ``table.md`` and
+   ``config.toml`` into the repository root, where they were committed.
+   Every test file now sets its temporary directory to ``build/tests``,
+   and CI fails on any file that a run leaves outside ``build/``.
+
 6. TIA
 ------
 
@@ -205,3 +227,32 @@ bench.
    two-port admittances at the TIA's inputs and outputs and computes the
    loop gain from them, which agreed with a double injection at the RF
    ends within 0.2 degrees on a scratch copy.
+
+7. Post-amplifier layout
+------------------------
+
+Found by the DRC and LVS of ``signoff run signoff/postamp_cell.toml``.
+
+7.1 Cell name clash in Magic
+   A subcell named ``pinv`` was taken from a library cell of that name on
+   Magic's search path, and stale ``.mag`` files in the working folder were
+   loaded and drawn over. Every subcell is now named ``postamp_cell_*`` and
+   nothing is saved as ``.mag``.
+
+7.2 Contact spacing on shared guard-ring edges
+   The pair, tail and load guard rings share their edges, and each
+   generated its own contact cuts there, which gave 17 licon.2 errors.
+   Only one ring draws contacts on each shared edge.
+
+7.3 Metal1 area of unused gate pads
+   The enable inverter's unused gate pads were 0.067 um2 of metal1, below
+   the m1.6 minimum. Those devices get one gate contact each.
+
+7.4 Enable shorted to vdd
+   The en port's metal3 stub crossed the vdd riser. en is labelled on its
+   own metal3 lane.
+
+7.5 Dummy devices in LVS
+   netgen drops only dummies whose every terminal is on one net. The pair
+   and tail end dummies have their drains on the tail node and their gates
+   at vss, so they stand in the schematic as off devices.

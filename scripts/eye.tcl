@@ -68,14 +68,15 @@ proc eye::measure {times values bits start ui max_delay} {
 
 proc eye::main {arguments} {
     set path [lindex $arguments 0]
-    set options [options::parse {-ui 4e-9 -start "" -bits 254 -max_delay 3 -signal vdiff} [lrange $arguments 1 end] \
-                     "eye.tcl FILE -start SECONDS ?-ui SECONDS? ?-bits N? ?-max_delay UI? ?-signal NAME?"]
-    set ui [dict get $options -ui]
+    set options [options::parse {-stimulus "" -bits 254 -max_delay 3 -signal vdiff} [lrange $arguments 1 end] \
+                     "eye.tcl FILE -stimulus FILE ?-bits N? ?-max_delay UI? ?-signal NAME?"]
+    set timing [prbs::timing [dict get $options -stimulus]]
+    set ui [dict get $timing ui]
     set table [wave::read $path]
     set times [wave::column $table time]
     set values [wave::column $table [dict get $options -signal]]
     set bits [prbs::prbs7 [dict get $options -bits]]
-    lassign [measure $times $values $bits [dict get $options -start] $ui \
+    lassign [measure $times $values $bits [dict get $timing pattern_start] $ui \
                  [expr {[dict get $options -max_delay] * $ui}]] width height
     puts [format "width_ui = %.4f" $width]
     puts [format "height_mv = %.2f" [expr {$height * 1000.0}]]

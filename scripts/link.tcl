@@ -47,30 +47,11 @@ proc link::bits_correct {times values start ui valid period max_delay} {
     return $best
 }
 
-# The light's start, end and unit interval come from the comment lines
-# that prbs7_pwl.tcl writes into the stimulus.
-proc link::pattern {path} {
-    if {![file readable $path]} {
-        error "stimulus $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set timing {}
-    foreach key {pattern_start pattern_end ui} {
-        if {![regexp -line "^\\* $key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-            error "stimulus $path gives no $key"
-        }
-        dict set timing $key $value
-    }
-    return $timing
-}
-
 proc link::main {arguments} {
     set path [lindex $arguments 0]
     set options [options::parse {-stimulus "" -vdd "" -period 127 -max_delay 3} \
                      [lrange $arguments 1 end] "link.tcl FILE -stimulus FILE -vdd VOLTS"]
-    set timing [pattern [dict get $options -stimulus]]
+    set timing [prbs::timing [dict get $options -stimulus]]
     set ui [dict get $timing ui]
     set start [dict get $timing pattern_start]
     set light_off [dict get $timing pattern_end]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# prbs.tcl : PRBS7 sequence shared by stimulus and measurements
+# prbs.tcl : PRBS7 sequence and stimulus timing, shared
 # ----------------------------------------------------------------------------
 
 namespace eval prbs {}
@@ -14,4 +14,23 @@ proc prbs::prbs7 {count} {
         lappend bits $bit
     }
     return $bits
+}
+
+# The pattern's start, end and unit interval come from the comment lines
+# that prbs7_pwl.tcl writes into a stimulus.
+proc prbs::timing {path} {
+    if {![file readable $path]} {
+        error "stimulus $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set timing {}
+    foreach key {pattern_start pattern_end ui} {
+        if {![regexp -line "^\\* $key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "stimulus $path gives no $key"
+        }
+        dict set timing $key $value
+    }
+    return $timing
 }

@@ -17,6 +17,11 @@ set ui      4e-9
 set start   100e-9
 set bits    [prbs::prbs7 254]
 set record  [file join [temporaryDirectory] eye_record.txt]
+set stimulus [file join [temporaryDirectory] eye_stimulus.inc]
+set script  [file join $here .. scripts eye.tcl]
+
+# command-line runs take their timing from a stimulus made by the generator
+exec tclsh [file join $here .. scripts prbs7_pwl.tcl] -name eye_stimulus -start $start -bits [llength $bits] > $stimulus
 set grid    [expr {1.0 / $eye::steps}]
 
 proc measure_record {points} {
@@ -101,34 +106,48 @@ test eye-inverted {an inverted record has no eye} -body {
 
 # bad inputs
 test eye-missing {a missing record fails} -body {
-    exec tclsh [file join $here .. scripts eye.tcl] [file join [temporaryDirectory] none.txt] -start 1e-7
+    exec tclsh $script [file join [temporaryDirectory] none.txt] -stimulus $stimulus
 } -returnCodes error -match glob -result {*missing*}
 
 test eye-garbled {a garbled line fails} -body {
-    exec tclsh [file join $here .. scripts eye.tcl] [file join $here cases garbled_wave.txt] -start 1e-7
+    exec tclsh $script [file join $here cases garbled_wave.txt] -stimulus $stimulus
 } -returnCodes error -match glob -result {*not a number*}
 
 test eye-no-header {a record without vector names fails} -body {
-    exec tclsh [file join $here .. scripts eye.tcl] [file join $here cases headerless_wave.txt] -start 1e-7
+    exec tclsh $script [file join $here cases headerless_wave.txt] -stimulus $stimulus
 } -returnCodes error -match glob -result {*no header*}
 
 test eye-short {a record that ends early fails} -body {
     synth::write $record [list vdiff [synth::nrz [lrange $bits 0 99] $start $ui 0.2 1.3e-9 0.5e-9]]
-    exec tclsh [file join $here .. scripts eye.tcl] $record -start $start
+    exec tclsh $script $record -stimulus $stimulus
 } -returnCodes error -match glob -result {*ends before*}
 
 test eye-cli {the command prints both figures} -body {
     synth::write $record [list vdiff [synth::nrz $bits $start $ui 0.2 1.3e-9 0.5e-9]]
-    exec tclsh [file join $here .. scripts eye.tcl] $record -start $start
+    exec tclsh $script $record -stimulus $stimulus
 } -match regexp -result {width_ui = 1\.0000\nheight_mv = 400\.\d+}
 
-test eye-no-start {a missing -start fails} -body {
-    exec tclsh [file join $here .. scripts eye.tcl] [file join $here cases garbled_wave.txt]
+test eye-no-stimulus-option {a missing -stimulus fails} -body {
+    exec tclsh $script [file join $here cases garbled_wave.txt]
 } -returnCodes error -match glob -result {*usage*}
 
+test eye-stimulus-missing {a stimulus file that is not there fails} -body {
+    synth::write $record [list vdiff [synth::nrz $bits $start $ui 0.2 1.3e-9 0.5e-9]]
+    exec tclsh $script $record -stimulus [file join [temporaryDirectory] none.inc]
+} -returnCodes error -match glob -result {*stimulus*missing*}
+
+test eye-late-stimulus {a stimulus four bits late, beyond the delay sweep, finds no eye} -body {
+    synth::write $record [list vdiff [synth::nrz [prbs::prbs7 270] $start $ui 0.2 1.3e-9 0.5e-9]]
+    set late [file join [temporaryDirectory] late_stimulus.inc]
+    exec tclsh [file join $here .. scripts prbs7_pwl.tcl] -name late -start [expr {$start + 4 * $ui}] -bits [llength $bits] > $late
+    exec tclsh $script $record -stimulus $late
+} -match regexp -result {width_ui = 0\.0000\n}
+
 test eye-odd-option {an option without a value fails} -body {
-    exec tclsh [file join $here .. scripts eye.tcl] [file join $here cases garbled_wave.txt] -start
+    exec tclsh $script [file join $here cases garbled_wave.txt] -stimulus
 } -returnCodes error -match glob -result {*has no value*}
 
 removeFile eye_record.txt
+removeFile eye_stimulus.inc
+removeFile late_stimulus.inc
 cleanupTests

@@ -113,7 +113,7 @@ test link-never-valid {light that never rises gives no bits} -body {
 
 # timing from the stimulus
 test link-pattern {the stimulus gives the light's start, end and unit interval} -body {
-    dict values [link::pattern $stimulus]
+    dict values [prbs::timing $stimulus]
 } -result {1.000000e-06 3.400000e-06 4.000000e-09}
 
 test link-light-off-moves {a later light-off in the stimulus moves the dark count} -body {

@@ -2,7 +2,8 @@
 * eye.spice : eye record over two PRBS7 periods
 * ----------------------------------------------------------------------------
 * The light starts at its average, so the DC point is the offset loop's
-* settled state. eye.tcl reads eye.txt with the first bit at 100 ns.
+* settled state. eye.tcl reads eye.txt with the timing written in the
+* stimulus.
 
 .include ../../cells/lomfiberfrontend.spice
 .include ../../cells/postamp.spice
