@@ -228,6 +228,29 @@ bench.
    loop gain from them, which agreed with a double injection at the RF
    ends within 0.2 degrees on a scratch copy.
 
+6.4 Low range weakest at ff, 85 C and 1.62 V
+   The low range gave 48.4 dBohm at ff, 85 C and 1.62 V against 50.9 at
+   tt (tia_ac, schematic). Removing the nmos halves of the RF_low switch
+   changed nothing there, because they never conduct at the input common
+   mode. The cause is the lower loop gain at 1.62 V together with low
+   resistors at that corner, and a wider switch only lowers the figure
+   further (47.5 dBohm with a 400 um switch). The pmos alone is 128/0.15
+   um, 100 ohm at ss_cold and 37 ohm at ff, 85 C and 1.62 V. No row bounds
+   the low-range transimpedance, and eye_low holds there (0.98 UI,
+   1573 mV).
+
+6.5 TIA alone fastest at ss_cold
+   With a fixed 20 uA bias the tia_block bench showed ss_cold as the
+   fastest corner, while the bias block gives the TIA 13.9 uA there and
+   27.0 uA at ff_hot. The bench now takes its bias current as a parameter,
+   and the TIA's own configuration sets it per corner.
+
+6.6 Slow tail in a single-ended step
+   A step through the photodiode alone showed a 1.4 % tail at the extreme
+   corners, from common-mode drift against ideal source currents. The
+   step-response bench applies a differential step, which is what the
+   negative-impedance pairs must settle.
+
 7. Post-amplifier layout
 ------------------------
 
@@ -256,3 +279,71 @@ Found by the DRC and LVS of ``signoff run signoff/postamp_cell.toml``.
    netgen drops only dummies whose every terminal is on one net. The pair
    and tail end dummies have their drains on the tail node and their gates
    at vss, so they stand in the schematic as off devices.
+
+8. TIA layout
+-------------
+
+Found by the DRC and LVS of ``signoff run signoff/tia.toml`` and by the
+receiver's benches on the extracted TIA.
+
+8.1 Floating finger in the first stage
+   The xp drain strap started at the metal3 column instead of the first
+   drain of the A device, which left one finger's drain open. The strap
+   now runs from that drain.
+
+8.2 Resistor implant spacing
+   The horizontal feedback resistor sat 0.7 um from the vertical loads
+   against the 0.84 um of rpm.2. The loads were moved up by 0.6 um.
+
+8.3 MIM spacing
+   The tail's metal3 column ran too close to the replica MIM's bottom
+   plate (capm.2b, capm.11). It now stops at the second tail strap.
+
+8.4 Contacts at guard-ring corners
+   The generator's side and end mcon strips met at the ring corners. The
+   end strips now cover 80 % of their edge.
+
+8.5 Gate contacts missing on every pfet
+   A generated device with gate contacts on one end sits off its origin
+   (0.155 um for an nfet, 0.1775 um for a pfet), and half-grid centres
+   shrank the mcon below its minimum, so no cut was written and LVS found
+   the gates open. The script records each device's offset and puts every
+   contact centre on the manufacturing grid.
+
+8.6 Substrate mark over the nwells
+   The guard-ring generator marks the whole inside of a p-tap ring as
+   substrate, which covered the nwells inside the outer ring and gave
+   implant and tap errors, and LVS found no pfet. The mark is erased after
+   each p-tap ring is drawn.
+
+8.7 Via on single-finger gate contacts
+   A via1 on the gate contact of a single-finger nfet sat 0.115 um from
+   its drain stripes, a metal1 spacing error. The via sits on a raised
+   metal1 tab.
+
+8.8 Extracted TIA too slow in the receiver's benches
+   Magic extracts one transistor a finger, about 550 in the TIA. With that
+   netlist eye_high took 13 minutes at tt against 2 on the schematic, and
+   the link bench passed its 20-minute limit at ss_cold. Magic's own
+   merge was not usable, because it counts a node's junction area once per
+   merged finger and gives each group the mismatch of a single finger. The
+   TIA's layout script therefore extracts the GDS it wrote and folds the
+   fingers that share all four nets into one instance with m for the
+   current and mult for the mismatch area, sharing the junction areas out
+   evenly. signoff accepts this netlist for the receiver only after it
+   matches the schematic and holds at least half of Magic's own
+   capacitance, and the TIA's own configuration keeps Magic's extraction.
+   The folded netlist agreed with Magic's within 0.7 % in bandwidth and
+   0.2 degrees in phase margin (tia_ac and tia_loop at tt), and the link
+   bench runs in about 6 minutes a corner.
+
+8.9 Extraction from memory
+   Extracting the layout that Magic held in memory named the substrate net
+   VSUBS and moved the low-range phase margin at ss_cold by 5 degrees. The
+   script reads back the GDS it wrote and extracts that, as the sign-off
+   does.
+
+8.10 A failing layout script passed the build
+   Magic exits 0 when a script stops on an error, so the make rule found
+   the previous GDS and went on. The rule removes the GDS and the folded
+   netlist before it runs Magic.
