@@ -3,22 +3,27 @@ tia_block : TIA alone with the photodiode model
 * tia_block.sp : TIA alone with the photodiode, both ranges
 * ----------------------------------------------------------------------------
 
+.include ../cells/bias.spice
 .include lib/photodiode.spice
 
-.param ib_tia = 20u
 .param iavg   = 0
 .param i0     = 5u
 
 * ============================================================================
 * Supplies and controls
 * ============================================================================
-* ib_tia is the bias block's output at the corner; a configuration sets it.
+* The bias block runs from its own supply, so that i(vdd) is the TIA's
+* alone. Its other outputs end in their blocks' reference diodes.
 
 vdd       vdd        0          {vdd}
 vaux      aux        0          {vdd}
 ven       rx_en      0          {vdd}
 vrange    low_range  0          0
-ibias     aux        ib         {ib_tia}
+
+xbias     aux  0  rx_en  ib  ib_post  ib_loop  ib_det  bias
+xlp       ib_post    ib_post    0     0     sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=3
+xll       ib_loop    ib_loop    0     0     sky130_fd_pr__nfet_01v8  w=2  l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=20
+xld       ib_det     ib_det     0     0     sky130_fd_pr__nfet_01v8  w=8  l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ============================================================================
 * Photodiode and its anode node
@@ -123,7 +128,6 @@ echo "bw_low_mhz = $&bw_low_mhz"
 * the bias block gates ib and the offset loop holds Ms and Mr off in sleep
 alter vrange dc = 0
 alter ven dc = 0
-alter ibias dc = 0
 alter isig dc = 0
 alter irep dc = 0
 op

@@ -3,9 +3,9 @@ tia_step : TIA alone, small differential current step at the input
 * tia_step.sp : step response of the TIA, overshoot and late ringing
 * ----------------------------------------------------------------------------
 
+.include ../cells/bias.spice
 .include lib/photodiode.spice
 
-.param ib_tia = 20u
 .param iavg   = 2u
 .param i0     = 5u
 .param step   = 1u
@@ -13,13 +13,18 @@ tia_step : TIA alone, small differential current step at the input
 * ============================================================================
 * Supplies and controls
 * ============================================================================
-* ib_tia is the bias block's output at the corner; a configuration sets it.
+* The bias block runs from its own supply, so that i(vdd) is the TIA's
+* alone. Its other outputs end in their blocks' reference diodes.
 
 vdd       vdd        0          {vdd}
 vaux      aux        0          {vdd}
 ven       rx_en      0          {vdd}
 vrange    low_range  0          0
-ibias     aux        ib         {ib_tia}
+
+xbias     aux  0  rx_en  ib  ib_post  ib_loop  ib_det  bias
+xlp       ib_post    ib_post    0     0     sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=3
+xll       ib_loop    ib_loop    0     0     sky130_fd_pr__nfet_01v8  w=2  l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=20
+xld       ib_det     ib_det     0     0     sky130_fd_pr__nfet_01v8  w=8  l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ============================================================================
 * Photodiode, its anode node and the settled offset loop
