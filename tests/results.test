@@ -52,4 +52,7 @@ test results-no-markers {a README without markers fails} -body {
     exec tclsh $script [write table.md "${header}| Gain | b | c | d | e | f | g | h |\n"] [write readme.md "# Title\n"] $config
 } -returnCodes error -match glob -result {*no results markers*}
 
+foreach name {config.toml table.md readme.md} {
+    removeFile $name
+}
 cleanupTests
