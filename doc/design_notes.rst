@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry records a design failure met while the blocks were built, its
-cause and the fix. Every figure comes from a schematic simulation, and each
-section names the benches that made its figures.
+cause and the fix. Figures come from schematic simulations under ``signoff
+sim``, except in section 8, where the TIA is extracted from its layout, and
+each section names the benches that made its figures.
 
 1. Post-amplifier
 -----------------
