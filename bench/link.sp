@@ -43,8 +43,8 @@ crst    rst_n 0 20f
 .model to_analog     dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=1n t_fall=1n)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 
-ain     [clk rst_n light_raw] [clk_d rst_n_d light_raw_d] to_digital
-aseq    [clk_d rst_n_d light_raw_d] [rx_en_d light_d] sequencer_rtl
+ain     [clk rst_n light_raw low_range] [clk_d rst_n_d light_raw_d low_range_d] to_digital
+aseq    [clk_d rst_n_d light_raw_d low_range_d] [rx_en_d light_d] sequencer_rtl
 aout    [rx_en_d light_d] [rx_en_logic light] to_analog
 xbuf    rx_en_logic 0 0 vdd vdd rx_en sky130_fd_sc_hd__buf_2
 cli     light 0 5f

@@ -26,6 +26,10 @@ vlr    lr_src 0  pwl(0 0 {t_light_on_us*1u} 0 {t_light_on_us*1u+1n} {vdd}
 rlr    lr_src light_raw  50
 clr    light_raw 0  20f
 
+vrange range_src 0  0
+rrange range_src low_range  50
+crange low_range 0  20f
+
 * ============================================================================
 * Sequencer
 * ============================================================================
@@ -37,8 +41,8 @@ clr    light_raw 0  20f
 +                              t_rise=1n t_fall=1n)
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 
-ain    [clk rst_n light_raw]  [clk_d rst_n_d light_raw_d]  to_digital
-aseq   [clk_d rst_n_d light_raw_d]  [rx_en_d light_d]       sequencer_rtl
+ain    [clk rst_n light_raw low_range]  [clk_d rst_n_d light_raw_d low_range_d]  to_digital
+aseq   [clk_d rst_n_d light_raw_d low_range_d]  [rx_en_d light_d]       sequencer_rtl
 aout   [rx_en_d light_d]  [rx_en light]                     to_analog
 crx    rx_en 0  20f
 cli    light 0  20f

@@ -13,6 +13,7 @@ module sequencer #(
     input  logic clk,
     input  logic rst_n,
     input  logic light_raw,
+    input  logic low_range,
     output logic rx_en,
     output logic light
 );
@@ -36,6 +37,9 @@ module sequencer #(
     state_t                    next_state;
     logic [1:0]                sync;
     logic                      light_sync;
+    logic [2:0]                range_sync;
+    logic                      range_changed;
+    logic                      restart;
     logic [TIMER_WIDTH-1:0]    timer;
     logic [DEBOUNCE_WIDTH-1:0] run;
     logic                      blanked;
@@ -53,6 +57,14 @@ module sequencer #(
 
     assign light_sync = sync[1];
 
+    // The third flop holds the last synchronised range, to see it change.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) range_sync <= 3'b000;
+        else        range_sync <= {range_sync[1:0], low_range};
+    end
+
+    assign range_changed = range_sync[2] ^ range_sync[1];
+
     // ========================================================================
     // Debounce
     // ========================================================================
@@ -68,7 +80,7 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)                          run <= '0;
-        else if (next_state != state)        run <= '0;
+        else if (restart)                    run <= '0;
         else if (blanked || !wanted)         run <= '0;
         else if (run != DEBOUNCE_WIDTH'(DEBOUNCE_CYCLES))
                                              run <= run + 1'b1;
@@ -78,18 +90,23 @@ module sequencer #(
     // States
     // ========================================================================
 
+    // A range change in SETTLE or ACTIVE starts SETTLE again, because the
+    // offset loop has to take up the new full scale before data is valid.
     always_comb begin
         next_state = state;
         case (state)
             SLEEP:   if (debounced) next_state = SETTLE;
-            SETTLE:  if (timer == TIMER_WIDTH'(SETTLE_CYCLES - 1)) begin
+            SETTLE:  if (!range_changed && timer == TIMER_WIDTH'(SETTLE_CYCLES - 1)) begin
                          if (light_sync) next_state = ACTIVE;
                          else            next_state = SLEEP;
                      end
-            ACTIVE:  if (debounced) next_state = SLEEP;
+            ACTIVE:  if (debounced)          next_state = SLEEP;
+                     else if (range_changed) next_state = SETTLE;
             default: next_state = SLEEP;
         endcase
     end
+
+    assign restart = (next_state != state) || (state == SETTLE && range_changed);
 
     always_ff @(posedge clk or negedge rst_n) begin
         // Reset is no state change, so it starts the timer past every blank.
@@ -98,7 +115,7 @@ module sequencer #(
             timer <= TIMER_WIDTH'(TIMER_MAX);
         end else begin
             state <= next_state;
-            if (next_state != state)                     timer <= '0;
+            if (restart)                                 timer <= '0;
             else if (timer != TIMER_WIDTH'(TIMER_MAX))   timer <= timer + 1'b1;
         end
     end
