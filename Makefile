@@ -9,7 +9,7 @@ STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc
 PRBS     := tclsh scripts/prbs7_pwl.tcl
 comma    := ,
 
-.PHONY: all tools build layout pictures python-klayout stimuli sim test unit signoff lock results link-sweep crossings clean
+.PHONY: all tools build layout pictures python-klayout plots gnuplot stimuli sim test unit signoff lock results link-sweep crossings clean
 
 all: build
 
@@ -91,6 +91,8 @@ bench/stim/stim_link.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
 # ============================================================================
 
 sim: build
+	@echo "make sim: the link bench at tt, the whole receiver with the sequencer in d_cosim,"
+	@echo "dark, then light at 2 uA average with one PRBS7 period checked; about 6 minutes on one core"
 	signoff sim $(CONFIG) link --corner tt
 
 unit:
@@ -109,8 +111,25 @@ lock:
 
 test: build unit lock signoff
 
+# ============================================================================
+# Results, datasheet and curves
+# ============================================================================
+# README's table, the datasheet's characteristics and its curves all come
+# from one run folder, by default the last `make signoff` here. RUN can name
+# the folder of a run made in another clone.
+
+RUN      ?= build/signoff/lomfiberfrontend
+RUN_NAME  = signoff run signoff/lomfiberfrontend.toml at commit $$(git -C $(RUN)/../../.. rev-parse --short HEAD)
+
 results:
-	tclsh scripts/results.tcl build/signoff/lomfiberfrontend/spec/table.md README.md signoff/*.toml
+	tclsh scripts/results.tcl $(RUN)/spec/table.md README.md signoff/*.toml
+	tclsh scripts/datasheet.tcl -run $(RUN) -datasheet doc/datasheet.rst -name "$(RUN_NAME)"
+
+gnuplot:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
+plots: | gnuplot
+	tclsh scripts/plots.tcl -run $(RUN) -out doc
 
 # ============================================================================
 # Recorded sweeps
