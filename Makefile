@@ -123,7 +123,8 @@ RUN_NAME  = signoff run signoff/lomfiberfrontend.toml at commit $$(git -C $(RUN)
 
 results:
 	tclsh scripts/results.tcl $(RUN)/spec/table.md README.md signoff/*.toml
-	tclsh scripts/datasheet.tcl -run $(RUN) -datasheet doc/datasheet.rst -name "$(RUN_NAME)"
+	tclsh scripts/datasheet.tcl -run $(RUN) -cells "$(RUN)/../tia $(RUN)/../postamp_cell" \
+	    -pending signoff/pending -datasheet doc/datasheet.rst -name "$(RUN_NAME)"
 
 gnuplot:
 	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
