@@ -92,7 +92,7 @@ bench/stim/stim_link.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
 
 sim: build
 	@echo "make sim: the link bench at tt, the whole receiver with the sequencer in d_cosim,"
-	@echo "dark, then light at 2 uA average with one PRBS7 period checked; about 6 minutes on one core"
+	@echo "dark, then light at 2 uA average with one PRBS7 period checked; about 8 minutes on one core"
 	signoff sim $(CONFIG) link --corner tt
 
 unit:
