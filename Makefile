@@ -9,17 +9,19 @@ STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc
 PRBS     := tclsh scripts/prbs7_pwl.tcl
 comma    := ,
 
-.PHONY: all tools build layout pictures python-klayout stimuli sim test unit signoff lock results link-sweep crossings clean
+.PHONY: all tools build layout pictures python-klayout stimuli sim flow test unit signoff lock results link-sweep crossings clean
 
 all: build
 
 # ============================================================================
 # Tools
 # ============================================================================
-# signoff, Magic, ngspice with XSPICE and the PDK come with the machine. Debian
-# packages stand in for the others where they are missing.
+# signoff, Magic, ngspice with XSPICE, OpenROAD, Yosys with read_slang,
+# OpenROAD-flow-scripts and the PDK come with the machine. Debian packages
+# stand in for the others where they are missing.
 
-PACKAGES := tclsh:tcl make:make patch:patch git:git iverilog:iverilog ngspice:ngspice
+PACKAGES  := tclsh:tcl make:make patch:patch git:git iverilog:iverilog ngspice:ngspice klayout:klayout
+FLOW_HOME ?= /opt/orfs/flow
 
 tools:
 	@missing=""; for entry in $(PACKAGES); do \
@@ -29,6 +31,9 @@ tools:
 	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed"; exit 1; }
 	@command -v magic >/dev/null 2>&1 || { echo "magic is not installed"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "no sky130A under PDK_ROOT"; exit 1; }
+	@command -v openroad >/dev/null 2>&1 || { echo "openroad is not installed"; exit 1; }
+	@command -v yosys >/dev/null 2>&1 || { echo "yosys is not installed"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD-flow-scripts at $(FLOW_HOME)"; exit 1; }
 
 # ============================================================================
 # Build
@@ -92,6 +97,11 @@ bench/stim/stim_link.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
 
 sim: build
 	signoff sim $(CONFIG) link --corner tt
+
+# The sequencer through the stock OpenROAD flow on sky130hd, with its slacks
+# at the slow and fast corners. The seq_flow bench runs the same script.
+flow: tools
+	tclsh scripts/seq_flow.tcl
 
 unit:
 	tclsh tests/all.tcl

@@ -56,6 +56,20 @@ proc seqflow::read_slacks {path} {
     return $slacks
 }
 
+# The count on the last line of the log that carries tag. A last line that
+# does not read as a whole number fails, and is never skipped.
+proc seqflow::last_count {text tag pattern path} {
+    set lines [lsearch -all -inline -glob [split $text \n] "*$tag*"]
+    if {[llength $lines] == 0} {
+        error "no $tag line in $path"
+    }
+    set line [lindex $lines end]
+    if {![regexp $pattern $line -> count] || ![string is integer -strict $count]} {
+        error "cannot read the count of '[string trim $line]' in $path"
+    }
+    return $count
+}
+
 # The detailed router's last violation count, the entries of its DRC
 # report and the antenna check's last net count. The larger of the first
 # two is taken, so that a report and a log that disagree never pass.
@@ -64,22 +78,9 @@ proc seqflow::read_route_violations {log report} {
     if {![regexp {Complete detail routing} $text]} {
         error "detailed routing did not complete in $log"
     }
-    set counts [regexp -all -inline -line {DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$} $text]
-    if {[llength $counts] == 0} {
-        error "no violation count in $log"
-    }
-    set routed [number [lindex $counts end] "violation count" $log]
-
-    set antennas [regexp -all -inline -line {ANT-0002\] Found (\S+) net violations} $text]
-    if {[llength $antennas] == 0} {
-        error "no antenna check in $log"
-    }
-    set antenna [number [lindex $antennas end] "antenna violation count" $log]
-
+    set routed  [last_count $text DRT-0199 {Number of violations = (\S+?)\.?\s*$} $log]
+    set antenna [last_count $text ANT-0002 {Found (\S+) net violations} $log]
     set entries [llength [regexp -all -line -inline {^\s*violation type:} [read_text $report]]]
-    if {![string is integer -strict $routed] || ![string is integer -strict $antenna]} {
-        error "violation counts in $log are not whole numbers"
-    }
     return [expr {max($routed, $entries) + $antenna}]
 }
 
