@@ -17,14 +17,15 @@ export ABC_CLOCK_PERIOD_IN_PS = 40000
 # ============================================================================
 # Corners
 # ============================================================================
-# Slow is the lowest supply at the hot end, fast the highest at the cold end.
-# The kit has no 1.98 V view, so the fast corner is 1.95 V and the hold
-# margin below covers the difference.
+# Both corners are cold. At 1.60 V the kit's cells are slower at -40 C than
+# at 100 C (temperature inversion), and on this block the ss view at -40 C
+# left less setup slack than the one at 100 C. The kit has no 1.98 V view,
+# so the fast corner is 1.95 V and the hold margin below covers the gap.
 
 SKY130_HD_LIB := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ============================================================================
