@@ -112,6 +112,9 @@ proc seqflow::tail {path {lines 30}} {
     return [join [lrange [split [string trimright $text] \n] end-[expr {$lines - 1}] end] \n]
 }
 
+# The flow's Makefile is named with -f from the work folder rather than
+# entered with -C, so that whatever its tools write into the folder they
+# run in stays under build/.
 proc seqflow::make_arguments {} {
     variable config
     variable work
@@ -123,7 +126,6 @@ proc seqflow::make_arguments {} {
 # Values of the flow's own variables, so that corners and paths are read
 # from config.mk and never written twice.
 proc seqflow::flow_variables {names} {
-    variable work
     set targets {}
     foreach name $names {
         lappend targets print-$name

@@ -25,8 +25,8 @@ foreach liberty $::env(SEQ_LIBERTY) {
 read_sdc $::env(SEQ_SDC)
 set_propagated_clock [all_clocks]
 
-# The kit's extraction rules hold one nominal process, so the slow corner
-# scales every resistance and capacitance up and the fast corner down.
+# The platform's extraction rules hold one nominal corner, so the slow
+# corner scales every resistance and capacitance up and the fast one down.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(SEQ_RULES)
 adjust_rc -res_factor $scale -cc_factor $scale -gndc_factor $scale

@@ -24,8 +24,8 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.010 [get_ports light]
 
-# rx_en fans out to the enable gates of every analog block, about 0.1 pF
-# with its wire.
+# rx_en drives about 45 um of gate across the analog blocks' enables, which
+# with its wire comes to about 0.1 pF.
 set_load 0.100 [get_ports rx_en]
 
 # rst_n is released by the chip's reset synchroniser on the same clock, and
