@@ -81,7 +81,33 @@ proc seqflow::read_route_violations {log report} {
     set routed  [last_count $text DRT-0199 {Number of violations = (\S+?)\.?\s*$} $log]
     set antenna [last_count $text ANT-0002 {Found (\S+) net violations} $log]
     set entries [llength [regexp -all -line -inline {^\s*violation type:} [read_text $report]]]
-    return [expr {max($routed, $entries) + $antenna}]
+    return [dict create router [expr {max($routed, $entries)}] antenna $antenna]
+}
+
+# Markers in KLayout's report database of the GDS. A database cut off
+# before its item list closes fails.
+proc seqflow::read_drc {path} {
+    set text [read_text $path]
+    if {![regexp {<report-database>} $text]
+            || ![regexp {</items>\s*</report-database>\s*$|<items/>\s*</report-database>\s*$} $text]} {
+        error "no complete item list in $path"
+    }
+    return [llength [regexp -all -inline {<item>} $text]]
+}
+
+# Every kind of violation counts against the routed block.
+proc seqflow::route_total {violations} {
+    set total 0
+    dict for {kind count} $violations {
+        if {![string is integer -strict $count] || $count < 0} {
+            error "$kind violations read '$count'"
+        }
+        incr total $count
+    }
+    if {[dict size $violations] == 0} {
+        error "no violation count read"
+    }
+    return $total
 }
 
 # Least value of key over a dict of corners, with the corner that gave it.
@@ -184,7 +210,7 @@ proc seqflow::run_flow {} {
     variable work
     set log [file join $work flow.log]
     set start [clock seconds]
-    if {[catch {exec make {*}[make_arguments] finish >& $log}]} {
+    if {[catch {exec make {*}[make_arguments] finish drc >& $log}]} {
         puts stderr [tail $log]
         error "the flow failed, see $log"
     }
@@ -229,6 +255,7 @@ proc seqflow::main {} {
     set violations [read_route_violations \
                         [file join [dict get $values LOG_DIR] 5_2_route.log] \
                         [file join [dict get $values REPORTS_DIR] 5_route_drc.rpt]]
+    dict set violations gds_drc [read_drc [file join [dict get $values REPORTS_DIR] 6_drc.lyrdb]]
 
     set corners [dict create]
     foreach corner [dict get $values CORNERS] {
@@ -246,8 +273,11 @@ proc seqflow::main {} {
         puts "setup_slack_${corner}_ns = [dict get $slacks setup]"
         puts "hold_slack_${corner}_ns = [dict get $slacks hold]"
     }
+    dict for {kind count} $violations {
+        puts "${kind}_violations = $count"
+    }
     puts "flow_seconds = $seconds"
-    puts "route_violations = $violations"
+    puts "route_violations = [route_total $violations]"
     puts "setup_slack_ns = [lindex [worst $corners setup] 0]"
     puts "hold_slack_ns = [lindex [worst $corners hold] 0]"
 }

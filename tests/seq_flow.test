@@ -96,15 +96,15 @@ test seq-slacks-twice {two reports run together fail} -body {
 
 test seq-route-clean {the last iteration counts, not the first} -body {
     seqflow::read_route_violations [case seq_route_clean.log] $empty_report
-} -result 0
+} -result {router 0 antenna 0}
 
 test seq-route-left {violations and antenna nets left at the end} -body {
     seqflow::read_route_violations [case seq_route_left.log] $empty_report
-} -result 4
+} -result {router 3 antenna 1}
 
 test seq-route-report {a report with entries outweighs a clean log} -body {
     seqflow::read_route_violations [case seq_route_clean.log] [case seq_route_drc.rpt]
-} -result 2
+} -result {router 2 antenna 0}
 
 test seq-route-unfinished {a router that never completed fails} -body {
     seqflow::read_route_violations [case seq_route_unfinished.log] $empty_report
@@ -126,5 +126,41 @@ test seq-route-missing-log {a missing route log fails} -body {
 test seq-route-missing-report {a missing DRC report fails} -body {
     seqflow::read_route_violations [case seq_route_clean.log] [case seq_route_absent.rpt]
 } -returnCodes error -match glob -result {missing report *}
+
+# ============================================================================
+# DRC of the GDS and the total
+# ============================================================================
+
+test seq-drc-clean {an empty item list} -body {
+    seqflow::read_drc [case seq_drc_clean.lyrdb]
+} -result 0
+
+test seq-drc-markers {each marker counts} -body {
+    seqflow::read_drc [case seq_drc_markers.lyrdb]
+} -result 2
+
+test seq-drc-truncated {a database cut off in its item list fails} -body {
+    seqflow::read_drc [case seq_drc_truncated.lyrdb]
+} -returnCodes error -match glob -result {no complete item list *}
+
+test seq-drc-missing {a missing database fails} -body {
+    seqflow::read_drc [case seq_drc_absent.lyrdb]
+} -returnCodes error -match glob -result {missing report *}
+
+test seq-total {every kind adds to the total} -body {
+    seqflow::route_total {router 3 antenna 1 gds_drc 2}
+} -result 6
+
+test seq-total-clean {a clean block totals zero} -body {
+    seqflow::route_total {router 0 antenna 0 gds_drc 0}
+} -result 0
+
+test seq-total-garbled {a count that is no whole number fails} -body {
+    seqflow::route_total {router 0 antenna {} gds_drc 0}
+} -returnCodes error -result {antenna violations read ''}
+
+test seq-total-empty {no count at all fails} -body {
+    seqflow::route_total {}
+} -returnCodes error -result {no violation count read}
 
 cleanupTests
