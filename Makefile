@@ -9,17 +9,19 @@ STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc
 PRBS     := tclsh scripts/prbs7_pwl.tcl
 comma    := ,
 
-.PHONY: all tools build layout pictures python-klayout plots gnuplot stimuli sim test unit signoff lock results link-sweep crossings clean
+.PHONY: all tools build layout pictures python-klayout plots gnuplot stimuli sim flow test unit signoff lock results link-sweep crossings clean
 
 all: build
 
 # ============================================================================
 # Tools
 # ============================================================================
-# signoff, Magic, ngspice with XSPICE and the PDK come with the machine. Debian
-# packages stand in for the others where they are missing.
+# signoff, Magic, ngspice with XSPICE, OpenROAD, Yosys with read_slang,
+# OpenROAD-flow-scripts and the PDK come with the machine. Debian packages
+# stand in for the others where they are missing.
 
-PACKAGES := tclsh:tcl make:make patch:patch git:git iverilog:iverilog ngspice:ngspice
+PACKAGES  := tclsh:tcl make:make patch:patch git:git iverilog:iverilog ngspice:ngspice klayout:klayout
+FLOW_HOME ?= /opt/orfs/flow
 
 tools:
 	@missing=""; for entry in $(PACKAGES); do \
@@ -29,6 +31,9 @@ tools:
 	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed"; exit 1; }
 	@command -v magic >/dev/null 2>&1 || { echo "magic is not installed"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "no sky130A under PDK_ROOT"; exit 1; }
+	@command -v openroad >/dev/null 2>&1 || { echo "openroad is not installed"; exit 1; }
+	@command -v yosys >/dev/null 2>&1 || { echo "yosys is not installed"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD-flow-scripts at $(FLOW_HOME)"; exit 1; }
 
 # ============================================================================
 # Build
@@ -94,6 +99,11 @@ sim: build
 	@echo "make sim: the link bench at tt, the whole receiver with the sequencer in d_cosim,"
 	@echo "dark, then light at 2 uA average with one PRBS7 period checked; about 8 minutes on one core"
 	signoff sim $(CONFIG) link --corner tt
+
+# The sequencer through the stock OpenROAD flow on sky130hd, with its slacks
+# at the slow and fast corners. The seq_flow bench runs the same script.
+flow: tools
+	tclsh scripts/seq_flow.tcl
 
 unit:
 	tclsh tests/all.tcl
