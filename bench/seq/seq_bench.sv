@@ -1,0 +1,812 @@
+// ----------------------------------------------------------------------------
+// seq_bench.sv : self-checking testbench of the sequencer
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module seq_bench;
+
+    // ========================================================================
+    // Timing and levels
+    // ========================================================================
+
+    localparam real CLOCK_NS      = 40.0;
+    localparam real FIRST_EDGE_NS = 20.0;
+    localparam real UI_NS         = 4.0;
+    localparam int  PERIOD        = 127;
+
+    localparam int  SYNC          = 2;
+    localparam int  DEBOUNCE      = 8;
+    localparam int  BLANK         = 64;
+    localparam int  SLEEP_BLANK   = 256;
+    localparam int  SETTLE        = 256;
+
+    localparam real HIGH_WEAKEST_A = 1.5e-6;
+    localparam real LOW_WEAKEST_A  = 10e-6;
+    localparam real RANGE_SHARED_A = 10e-6;
+
+    // The photodiode model's dark current at 85 C, its highest, is used at
+    // every bias scale.
+    localparam real DARK_A        = 56e-9;
+
+    // Data is sampled 32 times a bit over three bits of delay, and the best
+    // phase over one period counts, as in the link bench.
+    localparam int  PHASES        = 32;
+    localparam int  DELAY_BITS    = 3;
+
+    // ========================================================================
+    // Circuit
+    // ========================================================================
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic low_range;
+    logic rx_en;
+    logic light;
+    logic light_raw;
+    logic detector_raw;
+    logic raw_drive = 1'b0;
+    bit   direct    = 1'b0;
+    real  iph_a;
+    real  bias_scale = 1.0;
+    real  vout_v;
+
+    always #(CLOCK_NS / 2.0) clk = ~clk;
+
+    assign light_raw = direct ? raw_drive : detector_raw;
+
+    sequencer dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .light_raw (light_raw),
+        .low_range (low_range),
+        .rx_en     (rx_en),
+        .light     (light)
+    );
+
+    light_detector_model detector (
+        .iph_a      (iph_a),
+        .bias_scale (bias_scale),
+        .rx_en      (rx_en),
+        .light_raw  (detector_raw)
+    );
+
+`ifdef RECEIVER_MODEL
+    receiver_model receiver (
+        .iph_a     (iph_a),
+        .low_range (low_range),
+        .rx_en     (rx_en),
+        .vout_v    (vout_v)
+    );
+`else
+    initial vout_v = 0.0;
+`endif
+
+    // ========================================================================
+    // Light source
+    // ========================================================================
+    // PRBS7 from a register of all ones, full extinction, 0.5 ns edges. Bit n
+    // starts at n * UI_NS, so the data check can find any bit by its time.
+
+    real light_a = 0.0;
+    bit  pattern [0:PERIOD-1];
+
+    initial begin : prbs
+        logic [6:0] state;
+        state = 7'h7f;
+        for (int index = 0; index < PERIOD; index++) begin
+            pattern[index] = state[6] ^ state[5];
+            state = {state[5:0], pattern[index]};
+        end
+    end
+
+    initial begin : source
+        real target;
+        real from;
+        int  index;
+        index = 0;
+        iph_a = DARK_A;
+        forever begin
+            target = DARK_A + ((light_a > 0.0 && pattern[index % PERIOD]) ? 2.0 * light_a : 0.0);
+            from   = iph_a;
+            for (int step = 1; step <= 5; step++) begin
+                #(0.1);
+                iph_a = from + (target - from) * step / 5.0;
+            end
+            #(UI_NS - 0.5);
+            index++;
+        end
+    end
+
+    // ========================================================================
+    // Event records
+    // ========================================================================
+
+    int      rx_rises, rx_falls, light_rises, light_falls, raw_rises, raw_falls;
+    realtime rx_rise_t, rx_fall_t, light_rise_t, light_fall_t;
+    realtime raw_first_rise_t, raw_first_fall_t, raw_last_rise_t, raw_last_fall_t;
+    int      unpaired;
+    int      reset_leaks;
+
+    task automatic clear_events();
+        rx_rises         = 0;
+        rx_falls         = 0;
+        light_rises      = 0;
+        light_falls      = 0;
+        raw_rises        = 0;
+        raw_falls        = 0;
+        unpaired         = 0;
+        reset_leaks      = 0;
+        rx_rise_t        = -1.0;
+        rx_fall_t        = -1.0;
+        light_rise_t     = -1.0;
+        light_fall_t     = -1.0;
+        raw_first_rise_t = -1.0;
+        raw_first_fall_t = -1.0;
+        raw_last_rise_t  = -1.0;
+        raw_last_fall_t  = -1.0;
+    endtask
+
+    initial clear_events();
+
+    always @(posedge rx_en) begin
+        if (rx_rises == 0) rx_rise_t = $realtime;
+        rx_rises++;
+    end
+
+    always @(negedge rx_en) begin
+        if (rx_falls == 0) rx_fall_t = $realtime;
+        rx_falls++;
+    end
+
+    always @(posedge light) begin
+        if (light_rises == 0) light_rise_t = $realtime;
+        light_rises++;
+    end
+
+    always @(negedge light) begin
+        if (light_falls == 0) light_fall_t = $realtime;
+        light_falls++;
+    end
+
+    always @(posedge light_raw) begin
+        if (raw_rises == 0) raw_first_rise_t = $realtime;
+        raw_last_rise_t = $realtime;
+        raw_rises++;
+    end
+
+    always @(negedge light_raw) begin
+        if (raw_falls == 0) raw_first_fall_t = $realtime;
+        raw_last_fall_t = $realtime;
+        raw_falls++;
+    end
+
+    // light must never stand without rx_en, and reset must hold both low
+    always @(negedge clk) begin
+        if (light === 1'b1 && rx_en !== 1'b1) unpaired++;
+        if (rst_n === 1'b0 && (rx_en !== 1'b0 || light !== 1'b0)) reset_leaks++;
+    end
+
+    // Rising clock edges in (from, to]. Edges fall at 20 + 40 k ns.
+    function automatic int edges_between(input realtime from, input realtime to);
+        return int'($floor((to - FIRST_EDGE_NS) / CLOCK_NS)) - int'($floor((from - FIRST_EDGE_NS) / CLOCK_NS));
+    endfunction
+
+    // ========================================================================
+    // Cases
+    // ========================================================================
+
+    int    failures = 0;
+    bit    case_ok;
+    string case_label;
+    string case_reason;
+
+    task automatic start_case(input string name, input bit with_bias);
+        case_ok     = 1'b1;
+        case_reason = "";
+        if (with_bias) case_label = $sformatf("%s, bias %.2f", name, bias_scale);
+        else           case_label = name;
+    endtask
+
+    task automatic expect_that(input bit condition, input string reason);
+        if (!condition) begin
+            if (case_ok) case_reason = reason;
+            case_ok = 1'b0;
+        end
+    endtask
+
+    task automatic finish_case(input string details);
+        expect_that(unpaired == 0, $sformatf("light high without rx_en on %0d clocks", unpaired));
+        if (case_ok) begin
+            $display("pass  %s%s", case_label, details);
+        end else begin
+            $display("fail  %s: %s", case_label, case_reason);
+            failures++;
+        end
+    endtask
+
+    task automatic wait_us(input real us);
+        #(us * 1000.0);
+    endtask
+
+    // Waits for an output or light_raw to reach a level, or for the time-out.
+    typedef enum {RX_EN, LIGHT, LIGHT_RAW} watched_t;
+
+    task automatic wait_level(input watched_t signal, input logic level, input real timeout_us);
+        fork
+            case (signal)
+                RX_EN:     wait (rx_en === level);
+                LIGHT:     wait (light === level);
+                LIGHT_RAW: wait (light_raw === level);
+            endcase
+            wait_us(timeout_us);
+        join_any
+        disable fork;
+
+        // lets the event records see the same edge first
+        #0;
+    endtask
+
+    // Darkness long enough for the detector and the sequencer to come to
+    // rest, then a reset. rx_en is low by then, so the reset moves no charge.
+    task automatic prepare(input logic range, input bit direct_drive);
+        direct    = 1'b0;
+        raw_drive = 1'b0;
+        light_a   = 0.0;
+        wait_us(40.0);
+        @(negedge clk);
+        low_range = range;
+        rst_n     = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n     = 1'b1;
+        direct    = direct_drive;
+        repeat (4) @(negedge clk);
+        clear_events();
+    endtask
+
+    // Asynchronous reset a quarter clock after a rising edge, released on a
+    // falling edge. Returns the release time.
+    task automatic pulse_reset(input int clocks, output realtime released);
+        @(posedge clk);
+        #(CLOCK_NS / 4.0);
+        rst_n = 1'b0;
+        #(1.0);
+        expect_that(rx_en === 1'b0 && light === 1'b0, "outputs not cleared 1 ns after reset");
+        repeat (clocks) @(negedge clk);
+        rst_n    = 1'b1;
+        released = $realtime;
+    endtask
+
+    // Called on a falling edge.
+    task automatic hold_raw(input int clocks);
+        raw_drive = 1'b1;
+        repeat (clocks) @(negedge clk);
+        raw_drive = 1'b0;
+    endtask
+
+    task automatic drop_raw(input int clocks);
+        raw_drive = 1'b0;
+        repeat (clocks) @(negedge clk);
+        raw_drive = 1'b1;
+    endtask
+
+    function automatic string after_light(input realtime on_t);
+        if (raw_first_rise_t < 0.0 || rx_rise_t < 0.0 || light_rise_t < 0.0) return "";
+        return $sformatf(" (light_raw %.2f us, rx_en %.2f us, light %.2f us after the light)",
+                         (raw_first_rise_t - on_t) / 1000.0, (rx_rise_t - on_t) / 1000.0,
+                         (light_rise_t - on_t) / 1000.0);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Data check
+    // ------------------------------------------------------------------------
+    // The sign of vout_v is recorded at every phase from the first bit that
+    // starts after light rose, and each phase is compared with the pattern.
+
+    bit received [0:(PERIOD + DELAY_BITS) * PHASES - 1];
+    int data_best;
+
+    task automatic sample_data(input realtime valid_t);
+        int      first;
+        realtime at;
+        int      correct;
+        first = int'($ceil(valid_t / UI_NS));
+        for (int sample = 0; sample < (PERIOD + DELAY_BITS) * PHASES; sample++) begin
+            at = first * UI_NS + sample * UI_NS / PHASES;
+            if (at > $realtime) #(at - $realtime);
+            received[sample] = vout_v > 0.0;
+        end
+        data_best = 0;
+        for (int phase = 0; phase < DELAY_BITS * PHASES; phase++) begin
+            correct = 0;
+            for (int index = 0; index < PERIOD; index++)
+                correct += (received[index * PHASES + phase] == pattern[(first + index) % PERIOD]);
+            if (correct > data_best) data_best = correct;
+        end
+    endtask
+
+    task automatic report_data(input string name, input bit sampled);
+        start_case(name, 1'b1);
+`ifdef RECEIVER_MODEL
+        expect_that(sampled, "light never rose, so no data was sampled");
+        if (sampled)
+            expect_that(data_best == PERIOD, $sformatf("%0d of %0d bits correct", data_best, PERIOD));
+        if (sampled) finish_case($sformatf(" (%0d of %0d bits)", data_best, PERIOD));
+        else         finish_case("");
+`else
+        expect_that(1'b0, "not run, the receiver model is not in this build");
+        finish_case("");
+`endif
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Wake-up on light
+    // ------------------------------------------------------------------------
+
+    task automatic case_wake(input string name, input logic range, input real level_a);
+        realtime on_t;
+        bit      sampled;
+        start_case(name, 1'b1);
+        prepare(range, 1'b0);
+        on_t    = $realtime;
+        light_a = level_a;
+        wait_level(LIGHT, 1'b1, 25.0);
+        sampled = light === 1'b1;
+        if (sampled) sample_data(light_rise_t);
+        wait_us(10.0);
+
+        expect_that(raw_rises >= 1, "light_raw never rose");
+        expect_that(rx_rises == 1, $sformatf("rx_en rose %0d times", rx_rises));
+        if (raw_rises >= 1 && rx_rises >= 1)
+            expect_that(edges_between(raw_first_rise_t, rx_rise_t) == SYNC + DEBOUNCE,
+                        $sformatf("rx_en rose %0d clocks after light_raw", edges_between(raw_first_rise_t, rx_rise_t)));
+        expect_that(light_rises == 1, $sformatf("light rose %0d times", light_rises));
+        if (rx_rises >= 1 && light_rises >= 1)
+            expect_that(edges_between(rx_rise_t, light_rise_t) == SETTLE,
+                        $sformatf("light rose %0d clocks after rx_en", edges_between(rx_rise_t, light_rise_t)));
+        expect_that(rx_falls == 0 && light_falls == 0, "an output fell while the light was on");
+        finish_case(after_light(on_t));
+        report_data({"data_", name}, sampled);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Darkness
+    // ------------------------------------------------------------------------
+
+    task automatic case_dark(input string name, input logic range);
+        start_case(name, 1'b1);
+        prepare(range, 1'b0);
+        wait_us(60.0);
+        expect_that(raw_rises == 0, "light_raw rose in the dark");
+        expect_that(rx_rises == 0, $sformatf("rx_en rose %0d times in the dark", rx_rises));
+        finish_case("");
+    endtask
+
+    // From ACTIVE, the light goes off. The detector then reports light for
+    // a while after sleep entry, which the sleep blank must hide.
+    task automatic case_sleep(input string name, input logic range, input real level_a);
+        string details;
+        start_case(name, 1'b1);
+        prepare(range, 1'b0);
+        light_a = level_a;
+        wait_level(LIGHT, 1'b1, 25.0);
+        expect_that(light === 1'b1, "light never rose");
+        repeat (2 * BLANK) @(negedge clk);
+        clear_events();
+        light_a = 0.0;
+        wait_us(50.0);
+
+        expect_that(raw_falls >= 1, "light_raw never fell");
+        expect_that(rx_falls == 1 && light_falls == 1, "rx_en and light did not fall once each");
+        expect_that(rx_fall_t == light_fall_t, "rx_en and light fell on different clocks");
+        if (raw_falls >= 1 && rx_falls >= 1)
+            expect_that(edges_between(raw_first_fall_t, rx_fall_t) == SYNC + DEBOUNCE,
+                        $sformatf("rx_en fell %0d clocks after light_raw", edges_between(raw_first_fall_t, rx_fall_t)));
+        expect_that(raw_rises >= 1 && raw_first_rise_t > rx_fall_t,
+                    "the detector showed no light after sleep entry, so the blank was not tried");
+        expect_that(rx_rises == 0, $sformatf("rx_en rose %0d times in the dark", rx_rises));
+        details = "";
+        if (raw_rises >= 1 && raw_last_fall_t > raw_first_rise_t)
+            details = $sformatf(" (light_raw high from %.2f to %.2f us after sleep entry)",
+                                (raw_first_rise_t - rx_fall_t) / 1000.0, (raw_last_fall_t - rx_fall_t) / 1000.0);
+        finish_case(details);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Range changes
+    // ------------------------------------------------------------------------
+
+    task automatic case_range_sleep(input string name);
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        wait_us(5.0);
+        @(negedge clk);
+        low_range = 1'b1;
+        wait_us(20.0);
+        expect_that(rx_rises == 0, "rx_en rose after the range changed in the dark");
+        light_a = LOW_WEAKEST_A;
+        wait_us(25.0);
+        expect_that(rx_rises == 1, $sformatf("rx_en rose %0d times", rx_rises));
+        expect_that(light_rises == 1, $sformatf("light rose %0d times", light_rises));
+        if (rx_rises >= 1 && light_rises >= 1)
+            expect_that(edges_between(rx_rise_t, light_rise_t) == SETTLE,
+                        $sformatf("light rose %0d clocks after rx_en", edges_between(rx_rise_t, light_rise_t)));
+        finish_case("");
+    endtask
+
+    task automatic case_range_settle(input string name);
+        realtime changed_t;
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        light_a = RANGE_SHARED_A;
+        wait_level(RX_EN, 1'b1, 10.0);
+        expect_that(rx_en === 1'b1, "rx_en never rose");
+        repeat (SETTLE / 2) @(negedge clk);
+        changed_t = $realtime;
+        low_range = 1'b1;
+        wait_us(20.0);
+        expect_that(rx_falls == 0, "rx_en fell");
+        expect_that(light_rises == 1, $sformatf("light rose %0d times", light_rises));
+        if (light_rises >= 1)
+            expect_that(edges_between(changed_t, light_rise_t) == SYNC + 1 + SETTLE,
+                        $sformatf("light rose %0d clocks after the change", edges_between(changed_t, light_rise_t)));
+        finish_case("");
+    endtask
+
+    task automatic case_range_active(input string name);
+        realtime changed_t;
+        bit      sampled;
+        start_case(name, 1'b1);
+        prepare(1'b1, 1'b0);
+        light_a = RANGE_SHARED_A;
+        wait_level(LIGHT, 1'b1, 25.0);
+        expect_that(light === 1'b1, "light never rose");
+        repeat (2 * BLANK) @(negedge clk);
+        clear_events();
+        changed_t = $realtime;
+        low_range = 1'b0;
+        wait_level(LIGHT, 1'b0, 1.0);
+        wait_level(LIGHT, 1'b1, 20.0);
+        sampled = light === 1'b1 && light_rises == 1;
+        if (sampled) sample_data(light_rise_t);
+        wait_us(5.0);
+        expect_that(rx_falls == 0, "rx_en fell");
+        expect_that(light_falls == 1 && light_rises == 1, "light did not fall and rise once each");
+        if (light_falls >= 1)
+            expect_that(edges_between(changed_t, light_fall_t) == SYNC + 1,
+                        $sformatf("light fell %0d clocks after the change", edges_between(changed_t, light_fall_t)));
+        if (light_rises >= 1)
+            expect_that(edges_between(changed_t, light_rise_t) == SYNC + 1 + SETTLE,
+                        $sformatf("light rose %0d clocks after the change", edges_between(changed_t, light_rise_t)));
+        finish_case("");
+        report_data({"data_", name}, sampled);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Resets
+    // ------------------------------------------------------------------------
+    // With light, the sequencer must wake again after exactly the debounce,
+    // because a reset starts past every blank. In the dark it must stay
+    // asleep.
+
+    task automatic expect_rewake(input realtime released);
+        expect_that(reset_leaks == 0, "an output was high during reset");
+        expect_that(rx_rises == 1, $sformatf("rx_en rose %0d times after the release", rx_rises));
+        if (rx_rises >= 1)
+            expect_that(edges_between(released, rx_rise_t) == SYNC + DEBOUNCE,
+                        $sformatf("rx_en rose %0d clocks after the release", edges_between(released, rx_rise_t)));
+        expect_that(raw_falls == 0 || raw_first_fall_t >= rx_rise_t, "light_raw fell before rx_en rose");
+        expect_that(light_rises == 1, $sformatf("light rose %0d times after the release", light_rises));
+        if (rx_rises >= 1 && light_rises >= 1)
+            expect_that(edges_between(rx_rise_t, light_rise_t) == SETTLE,
+                        $sformatf("light rose %0d clocks after rx_en", edges_between(rx_rise_t, light_rise_t)));
+    endtask
+
+    task automatic expect_asleep();
+        expect_that(reset_leaks == 0, "an output was high during reset");
+        expect_that(rx_rises == 0, $sformatf("rx_en rose %0d times in the dark after the release", rx_rises));
+    endtask
+
+    task automatic case_reset_sleep_dark(input string name);
+        realtime released;
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        wait_us(20.0);
+        pulse_reset(3, released);
+        clear_events();
+        wait_us(40.0);
+        expect_asleep();
+        finish_case("");
+    endtask
+
+    // Reset while the sleep blank still hides the detector's light after
+    // sleep entry.
+    task automatic case_reset_sleep_blank(input string name);
+        realtime released;
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        light_a = HIGH_WEAKEST_A;
+        wait_level(LIGHT, 1'b1, 25.0);
+        repeat (2 * BLANK) @(negedge clk);
+        light_a = 0.0;
+        wait_level(RX_EN, 1'b0, 10.0);
+        expect_that(rx_en === 1'b0, "rx_en never fell");
+        wait_us(1.0);
+        pulse_reset(3, released);
+        clear_events();
+        wait_us(40.0);
+        expect_asleep();
+        finish_case("");
+    endtask
+
+    task automatic case_reset_sleep_debounce(input string name);
+        realtime released;
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        light_a = LOW_WEAKEST_A;
+        wait_level(LIGHT_RAW, 1'b1, 5.0);
+        repeat (SYNC + DEBOUNCE / 2) @(posedge clk);
+        expect_that(rx_en === 1'b0, "rx_en rose before the reset");
+        pulse_reset(2, released);
+        clear_events();
+        wait_us(20.0);
+        expect_rewake(released);
+        finish_case("");
+    endtask
+
+    task automatic case_reset_settle_light(input string name);
+        realtime released;
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        light_a = HIGH_WEAKEST_A;
+        wait_level(RX_EN, 1'b1, 10.0);
+        repeat (SETTLE * 3 / 4) @(negedge clk);
+        expect_that(rx_en === 1'b1 && light === 1'b0 && light_raw === 1'b1, "not in SETTLE with light_raw high");
+        pulse_reset(3, released);
+        clear_events();
+        wait_us(20.0);
+        expect_rewake(released);
+        finish_case("");
+    endtask
+
+    // A short flash wakes the sequencer, which is reset in SETTLE in the dark.
+    task automatic case_reset_settle_dark(input string name);
+        realtime released;
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        light_a = LOW_WEAKEST_A;
+        wait_level(RX_EN, 1'b1, 10.0);
+        light_a = 0.0;
+        repeat (SETTLE / 2) @(negedge clk);
+        expect_that(rx_en === 1'b1 && light === 1'b0, "not in SETTLE");
+        pulse_reset(3, released);
+        clear_events();
+        wait_us(40.0);
+        expect_asleep();
+        finish_case("");
+    endtask
+
+    task automatic case_reset_active_light(input string name);
+        realtime released;
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        light_a = HIGH_WEAKEST_A;
+        wait_level(LIGHT, 1'b1, 25.0);
+        repeat (2 * BLANK) @(negedge clk);
+        expect_that(light === 1'b1, "not in ACTIVE");
+        pulse_reset(3, released);
+        clear_events();
+        wait_us(20.0);
+        expect_rewake(released);
+        finish_case("");
+    endtask
+
+    // The light goes off in ACTIVE, and the reset comes during the debounce.
+    task automatic case_reset_active_dark(input string name);
+        realtime released;
+        start_case(name, 1'b1);
+        prepare(1'b0, 1'b0);
+        light_a = HIGH_WEAKEST_A;
+        wait_level(LIGHT, 1'b1, 25.0);
+        repeat (2 * BLANK) @(negedge clk);
+        light_a = 0.0;
+        wait_level(LIGHT_RAW, 1'b0, 10.0);
+        repeat (SYNC + DEBOUNCE / 2) @(posedge clk);
+        expect_that(light === 1'b1, "not in ACTIVE");
+        pulse_reset(3, released);
+        clear_events();
+        wait_us(40.0);
+        expect_asleep();
+        finish_case("");
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Pulses on light_raw, driven on falling edges
+    // ------------------------------------------------------------------------
+
+    task automatic case_pulse(input int clocks);
+        realtime start_t;
+        bit      accept;
+        accept = clocks >= DEBOUNCE;
+        start_case($sformatf("light_pulse_%0d_clocks", clocks), 1'b0);
+        prepare(1'b0, 1'b1);
+        @(negedge clk);
+        start_t = $realtime;
+        hold_raw(clocks);
+        repeat (SETTLE + 2 * DEBOUNCE) @(negedge clk);
+        if (accept) begin
+            expect_that(rx_rises == 1, $sformatf("rx_en rose %0d times", rx_rises));
+            if (rx_rises >= 1)
+                expect_that(edges_between(start_t, rx_rise_t) == SYNC + DEBOUNCE,
+                            $sformatf("rx_en rose %0d clocks after light_raw", edges_between(start_t, rx_rise_t)));
+            expect_that(light_rises == 0, "light rose with light_raw low at the end of SETTLE");
+            expect_that(rx_falls == 1, "rx_en did not fall at the end of SETTLE");
+            if (rx_rises >= 1 && rx_falls >= 1)
+                expect_that(edges_between(rx_rise_t, rx_fall_t) == SETTLE,
+                            $sformatf("rx_en fell %0d clocks after it rose", edges_between(rx_rise_t, rx_fall_t)));
+        end else begin
+            expect_that(rx_rises == 0, "rx_en rose on a pulse shorter than the debounce");
+        end
+        finish_case("");
+    endtask
+
+    // Enters ACTIVE with light_raw held high, and returns the time of the
+    // edge that raised light.
+    task automatic enter_active(output realtime entered);
+        @(negedge clk);
+        raw_drive = 1'b1;
+        wait_level(LIGHT, 1'b1, 20.0);
+        expect_that(light === 1'b1, "light never rose");
+        entered = $realtime;
+    endtask
+
+    task automatic case_dropout(input int clocks);
+        realtime entered;
+        realtime start_t;
+        bit      accept;
+        accept = clocks >= DEBOUNCE;
+        start_case($sformatf("dark_dropout_%0d_clocks", clocks), 1'b0);
+        prepare(1'b0, 1'b1);
+        enter_active(entered);
+        repeat (2 * BLANK) @(negedge clk);
+        clear_events();
+        @(negedge clk);
+        start_t = $realtime;
+        drop_raw(clocks);
+        repeat (4 * DEBOUNCE) @(negedge clk);
+        if (accept) begin
+            expect_that(light_falls == 1 && rx_falls == 1, "light and rx_en did not fall");
+            if (light_falls >= 1)
+                expect_that(edges_between(start_t, light_fall_t) == SYNC + DEBOUNCE,
+                            $sformatf("light fell %0d clocks after light_raw", edges_between(start_t, light_fall_t)));
+        end else begin
+            expect_that(light_falls == 0 && rx_falls == 0, "an output fell on a dropout shorter than the debounce");
+        end
+        finish_case("");
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Blanking windows
+    // ------------------------------------------------------------------------
+
+    // light_raw drops on the first falling edge in ACTIVE for the longest
+    // time that the blank hides.
+    task automatic case_blank_active_hidden(input string name);
+        realtime entered;
+        start_case(name, 1'b0);
+        prepare(1'b0, 1'b1);
+        enter_active(entered);
+        @(negedge clk);
+        drop_raw(BLANK - SYNC);
+        repeat (4 * BLANK) @(negedge clk);
+        expect_that(light_falls == 0 && rx_falls == 0, "an output fell during the blank after entering ACTIVE");
+        finish_case("");
+    endtask
+
+    task automatic case_blank_active_end(input string name);
+        realtime entered;
+        start_case(name, 1'b0);
+        prepare(1'b0, 1'b1);
+        enter_active(entered);
+        @(negedge clk);
+        raw_drive = 1'b0;
+        repeat (2 * BLANK) @(negedge clk);
+        expect_that(light_falls == 1, "light did not fall");
+        if (light_falls >= 1)
+            expect_that(edges_between(entered, light_fall_t) == BLANK + DEBOUNCE,
+                        $sformatf("light fell %0d clocks after entering ACTIVE", edges_between(entered, light_fall_t)));
+        finish_case("");
+    endtask
+
+    // Enters SLEEP from ACTIVE with light_raw low, and returns the edge time.
+    task automatic enter_sleep(output realtime entered);
+        realtime active_t;
+        enter_active(active_t);
+        repeat (2 * BLANK) @(negedge clk);
+        @(negedge clk);
+        raw_drive = 1'b0;
+        wait_level(RX_EN, 1'b0, 2.0);
+        expect_that(rx_en === 1'b0, "rx_en never fell");
+        entered = $realtime;
+    endtask
+
+    task automatic case_blank_sleep_hidden(input string name);
+        realtime entered;
+        start_case(name, 1'b0);
+        prepare(1'b0, 1'b1);
+        enter_sleep(entered);
+        clear_events();
+        @(negedge clk);
+        hold_raw(SLEEP_BLANK - SYNC);
+        repeat (2 * SLEEP_BLANK) @(negedge clk);
+        expect_that(rx_rises == 0, "rx_en rose during the blank after entering SLEEP");
+        finish_case("");
+    endtask
+
+    task automatic case_blank_sleep_end(input string name);
+        realtime entered;
+        start_case(name, 1'b0);
+        prepare(1'b0, 1'b1);
+        enter_sleep(entered);
+        clear_events();
+        @(negedge clk);
+        raw_drive = 1'b1;
+        repeat (2 * SLEEP_BLANK) @(negedge clk);
+        expect_that(rx_rises == 1, $sformatf("rx_en rose %0d times", rx_rises));
+        if (rx_rises >= 1)
+            expect_that(edges_between(entered, rx_rise_t) == SLEEP_BLANK + DEBOUNCE,
+                        $sformatf("rx_en rose %0d clocks after entering SLEEP", edges_between(entered, rx_rise_t)));
+        finish_case("");
+    endtask
+
+    // ========================================================================
+    // Sequence
+    // ========================================================================
+
+    real scales [3]       = '{1.0, 0.7, 1.45};
+    int  pulse_clocks [4] = '{1, 4, DEBOUNCE - 1, DEBOUNCE};
+
+    initial begin
+        rst_n     = 1'b0;
+        low_range = 1'b0;
+
+        foreach (scales[index]) begin
+            bias_scale = scales[index];
+            case_wake("wake_high_weakest", 1'b0, HIGH_WEAKEST_A);
+            case_wake("wake_low_weakest", 1'b1, LOW_WEAKEST_A);
+            case_dark("dark_high", 1'b0);
+            case_dark("dark_low", 1'b1);
+            case_sleep("sleep_after_dark_high", 1'b0, HIGH_WEAKEST_A);
+            case_sleep("sleep_after_dark_low", 1'b1, LOW_WEAKEST_A);
+            case_range_sleep("range_change_sleep");
+            case_range_settle("range_change_settle");
+            case_range_active("range_change_active");
+            case_reset_sleep_dark("reset_sleep_dark");
+            case_reset_sleep_blank("reset_sleep_blank_dark");
+            case_reset_sleep_debounce("reset_sleep_debounce");
+            case_reset_settle_light("reset_settle_light");
+            case_reset_settle_dark("reset_settle_dark");
+            case_reset_active_light("reset_active_light");
+            case_reset_active_dark("reset_active_dark");
+        end
+
+        bias_scale = 1.0;
+        foreach (pulse_clocks[index]) case_pulse(pulse_clocks[index]);
+        case_dropout(DEBOUNCE - 1);
+        case_dropout(DEBOUNCE);
+        case_blank_active_hidden("blank_active_hidden");
+        case_blank_active_end("blank_active_end");
+        case_blank_sleep_hidden("blank_sleep_hidden");
+        case_blank_sleep_end("blank_sleep_end");
+
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+    // The bench ends itself well before this. A hang is a failed run.
+    initial begin
+        #(20_000_000.0);
+        $fatal(1, "seq_bench did not finish");
+    end
+
+endmodule
