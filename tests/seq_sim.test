@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# seq_sim.test : figures of the sequencer's Icarus runs
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+
+# scratch files under build/, out of the tree
+configure -tmpdir [file join [file dirname $here] build tests]
+
+source [file join $here .. scripts seq_sim.tcl]
+
+proc write {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# A module that prints the given lines and ends.
+proc printer {name lines} {
+    set body ""
+    foreach line $lines {
+        append body "        \$display(\"$line\");\n"
+    }
+    write $name.sv "module $name;\n    initial begin\n$body        \$finish(0);\n    end\nendmodule\n"
+}
+
+set log "pass  wake_high_weakest, bias 1.00\nfail  reset_settle_dark, bias 0.70: rx_en rose 1 times\nfailures = 3\n"
+
+test seq-figure {the count is read from its own line among the case lines} -body {
+    seq_sim::figure $log failures
+} -result 3
+
+test seq-figure-other {a second figure is told apart from the first} -body {
+    list [seq_sim::figure "unknown_outputs = 12\nfailures = 0\n" failures] \
+         [seq_sim::figure "unknown_outputs = 12\nfailures = 0\n" unknown_outputs]
+} -result {0 12}
+
+test seq-figure-missing {output without the figure fails} -body {
+    seq_sim::figure "pass  dark_high, bias 1.00\n" failures
+} -returnCodes error -match glob -result {*no 'failures = N' line*}
+
+test seq-figure-garbled {a figure that is not a count fails} -body {
+    seq_sim::figure "failures = x3\n" failures
+} -returnCodes error -match glob -result {*garbled*}
+
+test seq-figure-negative {a negative count fails} -body {
+    seq_sim::figure "failures = -1\n" failures
+} -returnCodes error -match glob -result {*garbled*}
+
+test seq-figure-repeated {two lines for one figure fail} -body {
+    seq_sim::figure "failures = 0\nfailures = 2\n" failures
+} -returnCodes error -match glob -result {*2 lines give failures*}
+
+test seq-simulate {a compiled bench gives its figure} -body {
+    set work [temporaryDirectory]
+    set image [seq_sim::compile $work known [list [printer known {"pass  one" "failures = 2"}]]]
+    seq_sim::simulate $work $image failures
+} -output "pass  one\n" -result 2
+
+test seq-simulate-missing {a bench that never prints its figure fails} -body {
+    set work [temporaryDirectory]
+    set image [seq_sim::compile $work silent [list [printer silent {"pass  one"}]]]
+    seq_sim::simulate $work $image failures
+} -output "pass  one\n" -returnCodes error -match glob -result {*no 'failures = N' line*}
+
+test seq-simulate-fatal {a bench that stops on a fatal error fails} -body {
+    set work [temporaryDirectory]
+    set source [write fatal.sv "module fatal;\n    initial \$fatal(1, \"stopped\");\nendmodule\n"]
+    seq_sim::simulate $work [seq_sim::compile $work fatal [list $source]] failures
+} -returnCodes error -match glob -result {*vvp exited with status*}
+
+test seq-compile-error {a source that does not compile fails} -body {
+    seq_sim::compile [temporaryDirectory] broken [list [write broken.sv "module broken;\n    initial begin\nendmodule\n"]]
+} -returnCodes error -match glob -result {*iverilog exited with status*}
+
+foreach name {known.sv silent.sv fatal.sv broken.sv known.vvp silent.vvp fatal.vvp known.log silent.log} {
+    file delete [file join [temporaryDirectory] $name]
+}
+cleanupTests
