@@ -25,8 +25,8 @@ module seq_bench;
     localparam real LOW_WEAKEST_A  = 10e-6;
     localparam real RANGE_SHARED_A = 10e-6;
 
-    // The photodiode model's dark current at 85 C, its highest, is used at
-    // every bias scale.
+    // The photodiode model's dark current at 85 C (design notes, section
+    // 3.4), its highest, is used at every bias scale.
     localparam real DARK_A        = 56e-9;
 
     // Data is sampled 32 times a bit over three bits of delay, and the best
@@ -124,7 +124,7 @@ module seq_bench;
 
     int      rx_rises, rx_falls, light_rises, light_falls, raw_rises, raw_falls;
     realtime rx_rise_t, rx_fall_t, light_rise_t, light_fall_t;
-    realtime raw_first_rise_t, raw_first_fall_t, raw_last_rise_t, raw_last_fall_t;
+    realtime raw_first_rise_t, raw_first_fall_t, raw_last_fall_t;
     int      unpaired;
     int      reset_leaks;
 
@@ -143,7 +143,6 @@ module seq_bench;
         light_fall_t     = -1.0;
         raw_first_rise_t = -1.0;
         raw_first_fall_t = -1.0;
-        raw_last_rise_t  = -1.0;
         raw_last_fall_t  = -1.0;
     endtask
 
@@ -171,7 +170,6 @@ module seq_bench;
 
     always @(posedge light_raw) begin
         if (raw_rises == 0) raw_first_rise_t = $realtime;
-        raw_last_rise_t = $realtime;
         raw_rises++;
     end
 
@@ -255,6 +253,7 @@ module seq_bench;
         light_a   = 0.0;
         wait_us(40.0);
         @(negedge clk);
+        expect_that(rx_en === 1'b0, "rx_en still high after 40 us of darkness");
         low_range = range;
         rst_n     = 1'b0;
         repeat (2) @(negedge clk);
@@ -502,9 +501,11 @@ module seq_bench;
                         $sformatf("light rose %0d clocks after rx_en", edges_between(rx_rise_t, light_rise_t)));
     endtask
 
-    task automatic expect_asleep();
+    task automatic expect_asleep(input realtime released);
         expect_that(reset_leaks == 0, "an output was high during reset");
-        expect_that(rx_rises == 0, $sformatf("rx_en rose %0d times in the dark after the release", rx_rises));
+        expect_that(rx_rises == 0, $sformatf("rx_en rose %0d times in the dark, first %.2f us after the release",
+                                             rx_rises, (rx_rise_t - released) / 1000.0));
+        expect_that(light_rises == 0, "light rose in the dark");
     endtask
 
     task automatic case_reset_sleep_dark(input string name);
@@ -515,7 +516,7 @@ module seq_bench;
         pulse_reset(3, released);
         clear_events();
         wait_us(40.0);
-        expect_asleep();
+        expect_asleep(released);
         finish_case("");
     endtask
 
@@ -535,7 +536,7 @@ module seq_bench;
         pulse_reset(3, released);
         clear_events();
         wait_us(40.0);
-        expect_asleep();
+        expect_asleep(released);
         finish_case("");
     endtask
 
@@ -582,7 +583,7 @@ module seq_bench;
         pulse_reset(3, released);
         clear_events();
         wait_us(40.0);
-        expect_asleep();
+        expect_asleep(released);
         finish_case("");
     endtask
 
@@ -616,7 +617,7 @@ module seq_bench;
         pulse_reset(3, released);
         clear_events();
         wait_us(40.0);
-        expect_asleep();
+        expect_asleep(released);
         finish_case("");
     endtask
 
