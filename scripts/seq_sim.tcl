@@ -45,8 +45,8 @@ proc seq_sim::run {args} {
     return $output
 }
 
-proc seq_sim::compile {work top sources} {
-    set image [file join $work $top.vvp]
+proc seq_sim::compile {work name top sources} {
+    set image [file join $work $name.vvp]
     file delete $image
     set output [run iverilog -g2012 -o $image -s $top {*}$sources]
     if {[string trim $output] ne ""} {
@@ -82,21 +82,23 @@ proc seq_sim::main {} {
     }
     file mkdir $work
 
-    set rtl    [file join $root rtl sequencer.sv]
-    set bench  [file join $root bench seq]
-    set model  [lsort [glob -nocomplain -directory [file join $root model] *.sv]]
-
-    # self-checking testbench
-    set sources [list $rtl [file join $bench light_detector_model.sv]]
-    set defines {}
-    if {[llength $model] > 0} {
-        lappend defines -DRECEIVER_MODEL
+    set rtl      [file join $root rtl sequencer.sv]
+    set bench    [file join $root bench seq]
+    set detector [file join $bench light_detector_model.sv]
+    set model    [lsort [glob -nocomplain -directory [file join $root model] *.sv]]
+    if {[llength $model] == 0} {
+        error "no receiver model in [file join $root model]"
     }
-    set image [compile $work seq_bench [concat $defines $sources $model [list [file join $bench seq_bench.sv]]]]
+
+    # logic cases, then the data cases with the receiver model
+    set image [compile $work seq_bench seq_bench [list $rtl $detector [file join $bench seq_bench.sv]]]
     set failures [simulate $work $image failures]
+    set image [compile $work seq_data seq_bench \
+                   [concat -DRECEIVER_MODEL [list $rtl $detector] $model [list [file join $bench seq_bench.sv]]]]
+    incr failures [simulate $work $image failures]
 
     # reset test
-    set image [compile $work seq_reset [list $rtl [file join $bench seq_reset.sv]]]
+    set image [compile $work seq_reset seq_reset [list $rtl [file join $bench seq_reset.sv]]]
     set unknown [simulate $work $image unknown_outputs]
 
     puts "failures = $failures"

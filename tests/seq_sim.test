@@ -58,24 +58,24 @@ test seq-figure-repeated {two lines for one figure fail} -body {
 
 test seq-simulate {a compiled bench gives its figure} -body {
     set work [temporaryDirectory]
-    set image [seq_sim::compile $work known [list [printer known {"pass  one" "failures = 2"}]]]
+    set image [seq_sim::compile $work known known [list [printer known {"pass  one" "failures = 2"}]]]
     seq_sim::simulate $work $image failures
 } -output "pass  one\n" -result 2
 
 test seq-simulate-missing {a bench that never prints its figure fails} -body {
     set work [temporaryDirectory]
-    set image [seq_sim::compile $work silent [list [printer silent {"pass  one"}]]]
+    set image [seq_sim::compile $work silent silent [list [printer silent {"pass  one"}]]]
     seq_sim::simulate $work $image failures
 } -output "pass  one\n" -returnCodes error -match glob -result {*no 'failures = N' line*}
 
 test seq-simulate-fatal {a bench that stops on a fatal error fails} -body {
     set work [temporaryDirectory]
     set source [write fatal.sv "module fatal;\n    initial \$fatal(1, \"stopped\");\nendmodule\n"]
-    seq_sim::simulate $work [seq_sim::compile $work fatal [list $source]] failures
+    seq_sim::simulate $work [seq_sim::compile $work fatal fatal [list $source]] failures
 } -returnCodes error -match glob -result {*vvp exited with status*}
 
 test seq-compile-error {a source that does not compile fails} -body {
-    seq_sim::compile [temporaryDirectory] broken [list [write broken.sv "module broken;\n    initial begin\nendmodule\n"]]
+    seq_sim::compile [temporaryDirectory] broken broken [list [write broken.sv "module broken;\n    initial begin\nendmodule\n"]]
 } -returnCodes error -match glob -result {*iverilog exited with status*}
 
 foreach name {known.sv silent.sv fatal.sv broken.sv known.vvp silent.vvp fatal.vvp known.log silent.log} {

@@ -29,6 +29,14 @@ module seq_bench;
     // 3.4), its highest, is used at every bias scale.
     localparam real DARK_A        = 56e-9;
 
+    // Darkness before each case. The data run is short of time, and its
+    // cases need only the sleep entry's charge to have died away.
+`ifdef RECEIVER_MODEL
+    localparam real REST_US       = 15.0;
+`else
+    localparam real REST_US       = 40.0;
+`endif
+
     // Data is sampled 32 times a bit over three bits of delay, and the best
     // phase over one period counts, as in the link bench.
     localparam int  PHASES        = 32;
@@ -71,6 +79,8 @@ module seq_bench;
         .light_raw  (detector_raw)
     );
 
+    // The model steps every 10 ps, which would make the logic run take an
+    // hour, so it is built only into the data run (RECEIVER_MODEL).
 `ifdef RECEIVER_MODEL
     receiver_model receiver (
         .iph_a     (iph_a),
@@ -78,8 +88,6 @@ module seq_bench;
         .rx_en     (rx_en),
         .vout_v    (vout_v)
     );
-`else
-    initial vout_v = 0.0;
 `endif
 
     // ========================================================================
@@ -251,9 +259,9 @@ module seq_bench;
         direct    = 1'b0;
         raw_drive = 1'b0;
         light_a   = 0.0;
-        wait_us(40.0);
+        wait_us(REST_US);
         @(negedge clk);
-        expect_that(rx_en === 1'b0, "rx_en still high after 40 us of darkness");
+        expect_that(rx_en === 1'b0, "rx_en still high after the darkness before the case");
         low_range = range;
         rst_n     = 1'b0;
         repeat (2) @(negedge clk);
@@ -326,16 +334,41 @@ module seq_bench;
 
     task automatic report_data(input string name, input bit sampled);
         start_case(name, 1'b1);
-`ifdef RECEIVER_MODEL
         expect_that(sampled, "light never rose, so no data was sampled");
         if (sampled)
             expect_that(data_best == PERIOD, $sformatf("%0d of %0d bits correct", data_best, PERIOD));
         if (sampled) finish_case($sformatf(" (%0d of %0d bits)", data_best, PERIOD));
         else         finish_case("");
-`else
-        expect_that(1'b0, "not run, the receiver model is not in this build");
-        finish_case("");
-`endif
+    endtask
+
+    task automatic case_data_wake(input string name, input logic range, input real level_a);
+        bit sampled;
+        prepare(range, 1'b0);
+        light_a = level_a;
+        wait_level(LIGHT, 1'b1, 25.0);
+        sampled = light === 1'b1;
+        if (sampled) sample_data($realtime);
+        report_data(name, sampled);
+    endtask
+
+    // Data at the weakest light of the low range, then after a change to
+    // the high range at the same light.
+    task automatic case_data_range(input string low_name, input string change_name);
+        bit sampled;
+        prepare(1'b1, 1'b0);
+        light_a = RANGE_SHARED_A;
+        wait_level(LIGHT, 1'b1, 25.0);
+        sampled = light === 1'b1;
+        if (sampled) sample_data($realtime);
+        report_data(low_name, sampled);
+
+        repeat (2 * BLANK) @(negedge clk);
+        low_range = 1'b0;
+        wait_level(LIGHT, 1'b0, 1.0);
+        wait_level(LIGHT, 1'b1, 20.0);
+        sampled = light === 1'b1;
+        if (sampled) sample_data($realtime);
+        report_data(change_name, sampled);
     endtask
 
     // ------------------------------------------------------------------------
@@ -344,14 +377,11 @@ module seq_bench;
 
     task automatic case_wake(input string name, input logic range, input real level_a);
         realtime on_t;
-        bit      sampled;
         start_case(name, 1'b1);
         prepare(range, 1'b0);
         on_t    = $realtime;
         light_a = level_a;
         wait_level(LIGHT, 1'b1, 25.0);
-        sampled = light === 1'b1;
-        if (sampled) sample_data(light_rise_t);
         wait_us(10.0);
 
         expect_that(raw_rises >= 1, "light_raw never rose");
@@ -365,7 +395,6 @@ module seq_bench;
                         $sformatf("light rose %0d clocks after rx_en", edges_between(rx_rise_t, light_rise_t)));
         expect_that(rx_falls == 0 && light_falls == 0, "an output fell while the light was on");
         finish_case(after_light(on_t));
-        report_data({"data_", name}, sampled);
     endtask
 
     // ------------------------------------------------------------------------
@@ -454,7 +483,6 @@ module seq_bench;
 
     task automatic case_range_active(input string name);
         realtime changed_t;
-        bit      sampled;
         start_case(name, 1'b1);
         prepare(1'b1, 1'b0);
         light_a = RANGE_SHARED_A;
@@ -466,8 +494,6 @@ module seq_bench;
         low_range = 1'b0;
         wait_level(LIGHT, 1'b0, 1.0);
         wait_level(LIGHT, 1'b1, 20.0);
-        sampled = light === 1'b1 && light_rises == 1;
-        if (sampled) sample_data(light_rise_t);
         wait_us(5.0);
         expect_that(rx_falls == 0, "rx_en fell");
         expect_that(light_falls == 1 && light_rises == 1, "light did not fall and rise once each");
@@ -478,7 +504,6 @@ module seq_bench;
             expect_that(edges_between(changed_t, light_rise_t) == SYNC + 1 + SETTLE,
                         $sformatf("light rose %0d clocks after the change", edges_between(changed_t, light_rise_t)));
         finish_case("");
-        report_data({"data_", name}, sampled);
     endtask
 
     // ------------------------------------------------------------------------
@@ -771,6 +796,12 @@ module seq_bench;
         rst_n     = 1'b0;
         low_range = 1'b0;
 
+`ifdef RECEIVER_MODEL
+        // The receiver model does not see the bias scale, so data is checked
+        // at typical only.
+        case_data_wake("data_wake_high_weakest", 1'b0, HIGH_WEAKEST_A);
+        case_data_range("data_wake_low_weakest", "data_range_change_active");
+`else
         foreach (scales[index]) begin
             bias_scale = scales[index];
             case_wake("wake_high_weakest", 1'b0, HIGH_WEAKEST_A);
@@ -799,6 +830,7 @@ module seq_bench;
         case_blank_active_end("blank_active_end");
         case_blank_sleep_hidden("blank_sleep_hidden");
         case_blank_sleep_end("blank_sleep_end");
+`endif
 
         $display("failures = %0d", failures);
         $finish(0);
