@@ -7,8 +7,8 @@
 module seq_reset;
 
     localparam real CLOCK_NS = 40.0;
-    localparam int  RESETS   = 6;
-    localparam int  CLOCKS   = 4000;
+    localparam int  RESETS   = 7;
+    localparam int  SPANS    = 100;
 
     // Every input, the clock too, stays X until reset is applied, and nothing
     // in the sequencer is initialised. A running clock with rst_n at X would
@@ -60,26 +60,47 @@ module seq_reset;
     // ========================================================================
     // light_raw runs in random spans, long and short against the debounce,
     // the blanks and SETTLE, and low_range toggles now and then. Resets come
-    // at random times off the clock edges, one of them only 1 ns long.
+    // off the clock edges in each state, and the last three are only 1 ns
+    // long.
 
     int seed = 20261221;
 
-    task automatic run_light(input int spans);
+    typedef enum {SLEEP, SETTLE, ACTIVE} state_t;
+
+    function automatic state_t state_seen();
+        if (light === 1'b1) return ACTIVE;
+        if (rx_en === 1'b1) return SETTLE;
+        return SLEEP;
+    endfunction
+
+    // Random spans until the outputs show the wanted state, after at least
+    // the given number of spans.
+    task automatic run_light(input int spans, input state_t wanted);
         int span;
-        repeat (spans) begin
+        int count;
+        count = 0;
+        forever begin
             span = $urandom_range(12, 1) == 1 ? $urandom_range(600, 200) : $urandom_range(12, 1);
             light_raw = $urandom_range(1, 0);
             repeat (span) begin
                 #(CLOCK_NS);
                 if ($urandom_range(400, 1) == 1) low_range = ~low_range;
+                if (count >= spans && state_seen() == wanted) return;
             end
+            count++;
+            if (count > 100 * spans)
+                $fatal(1, "the stimulus never reached %s", wanted.name());
         end
     endtask
 
+    string reset_states = "power-up";
+
     task automatic apply_reset(input real length_ns);
+        state_t state;
         #($urandom_range(39, 1) + 0.37);
+        state = state_seen();
+        reset_states = {reset_states, " ", state.name()};
         rst_n = 1'b0;
-        checking = 1'b1;
         #(length_ns);
         rst_n = 1'b1;
     endtask
@@ -104,19 +125,16 @@ module seq_reset;
         #(3.5 * CLOCK_NS);
         rst_n     = 1'b1;
 
+        // a reset in each state, then the short one in each state
         for (int reset = 1; reset < RESETS; reset++) begin
-            run_light(CLOCKS / 40);
-            if (reset == RESETS / 2) apply_reset(1.0);
+            run_light(SPANS, state_t'(reset % 3));
+            if (reset >= RESETS - 3) apply_reset(1.0);
             else                     apply_reset($urandom_range(5, 1) * CLOCK_NS);
         end
-        run_light(CLOCKS / 40);
+        run_light(SPANS, SLEEP);
 
-        // the stimulus must have reached every state
-        if (active_clocks == 0 || settle_clocks == 0)
-            $fatal(1, "the stimulus never reached SETTLE and ACTIVE");
-
-        $display("%0d resets, %0d clock edges checked, %0d in SETTLE, %0d in ACTIVE",
-                 RESETS, checked_edges, settle_clocks, active_clocks);
+        $display("resets in %s, %0d clock edges checked, %0d clocks in SETTLE, %0d in ACTIVE",
+                 reset_states, checked_edges, settle_clocks, active_clocks);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end
