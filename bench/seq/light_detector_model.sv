@@ -28,7 +28,7 @@ module light_detector_model #(
 );
 
     // With SLOPE_V at 55 mV, 1.5 uA of PRBS light asserts light_raw 1.62 us
-    // after the light comes on and 10 uA after 0.35 us, against 1.58 and
+    // after the light comes on and 10 uA after 0.33 us, against 1.58 and
     // 0.41 us in the link sweep recorded at tt. Sleep entry lifts the cathode
     // and in_rep by about 0.35 V, and the 3 pC it pushes onto pd_bias make
     // the model report light for 2.6 us at typical bias (about 3 us in the
