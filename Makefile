@@ -89,7 +89,7 @@ bench/stim/stim_eye.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
 	$(PRBS) -name stim_eye -start 100e-9 -bits 254 -before 64/127.0 -after 64/127.0 > $@
 
 bench/stim/stim_link.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
-	$(PRBS) -name stim_link -start 1e-6 -bits 5000 > $@
+	$(PRBS) -name stim_link -start 5.5e-6 -bits 4000 > $@
 
 # ============================================================================
 # Main job and tests

@@ -51,7 +51,7 @@ cli     light 0 5f
 
 .control
 save v(outp) v(outn) v(light_raw) v(rx_en) v(light) v(xfix.pd_bias) v(xfix.in) v(xfix.xdut.in_rep)
-tran 0.5n 41u
+tran 0.5n 41.5u
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -177,7 +177,7 @@ entering SETTLE pulls charge from ``pd_bias``, and entering SLEEP lifts the
 cathode so the detector reports light for about 3 us.
 
 The wake-up below is the link bench at tt: dark, then light at 2 uA average
-from 1 us. light_raw rises, drops while SETTLE is entered, and the receiver
+from 5.5 us. light_raw rises, drops while SETTLE is entered, and the receiver
 reports valid data at the end of SETTLE. Section 4 gives the times at each
 corner.
 

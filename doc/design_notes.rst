@@ -147,8 +147,8 @@ bench on the whole receiver.
    cathode by about 0.35 V and pushes about 3 pC onto pd_bias, and the
    detector then reports light for about 3 us at tt, longer than the
    64-clock blanking. The sequencer now blanks light_raw for 256 clocks
-   after entering sleep. A reset is no state change and starts past every
-   blank, so the first wake is not delayed.
+   after entering sleep. A reset was first taken past every blank, so that
+   the first wake was not delayed, which 4.2 undid.
 
 4. Sequencer
 ------------
@@ -159,6 +159,17 @@ Found with the seq_smoke bench.
    An adc_bridge with a band between in_low and in_high passes 0, X, 1, which
    the Verilog counts as two rising edges. Every bridge into the sequencer
    has one threshold at vdd/2.
+
+4.2 Wake-up in the dark after a reset
+   Found with the sequencer's own bench (seq_sim). A reset while rx_en is
+   high drops rx_en, which the analog blocks take as a sleep entry, and
+   the detector then reports light for about 3 us. With the timer reset
+   past every blank, the sequencer woke once in the dark after a reset in
+   SETTLE, in ACTIVE or during the sleep blank (9 failing cases over the
+   three bias scales). A reset now starts the timer 128 clocks (5.12 us)
+   before the end of the sleep blank, and every case passes. The first
+   wake after power-up is delayed by those 5.12 us, so the link bench's
+   light now starts at 5.5 us, after the blank.
 
 5. Testbenches
 --------------

@@ -8,6 +8,7 @@ module sequencer #(
     parameter int DEBOUNCE_CYCLES    = 8,
     parameter int BLANK_CYCLES       = 64,
     parameter int SLEEP_BLANK_CYCLES = 256,
+    parameter int RESET_BLANK_CYCLES = 128,
     parameter int SETTLE_CYCLES      = 256
 ) (
     input  logic clk,
@@ -108,11 +109,15 @@ module sequencer #(
 
     assign restart = (next_state != state) || (state == SETTLE && range_changed);
 
+    // A reset drops rx_en, which the analog blocks take as a sleep entry, so
+    // the detector may report light for about 3 us after it. The timer
+    // therefore starts inside the sleep blank, RESET_BLANK_CYCLES before its
+    // end, and not at its start, so that the first wake after power-up comes
+    // 5 us sooner.
     always_ff @(posedge clk or negedge rst_n) begin
-        // Reset is no state change, so it starts the timer past every blank.
         if (!rst_n) begin
             state <= SLEEP;
-            timer <= TIMER_WIDTH'(TIMER_MAX);
+            timer <= TIMER_WIDTH'(SLEEP_BLANK_CYCLES - RESET_BLANK_CYCLES);
         end else begin
             state <= next_state;
             if (restart)                                 timer <= '0;

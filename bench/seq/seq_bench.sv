@@ -19,6 +19,7 @@ module seq_bench;
     localparam int  DEBOUNCE      = 8;
     localparam int  BLANK         = 64;
     localparam int  SLEEP_BLANK   = 256;
+    localparam int  RESET_BLANK   = 128;
     localparam int  SETTLE        = 256;
 
     localparam real HIGH_WEAKEST_A = 1.5e-6;
@@ -254,7 +255,8 @@ module seq_bench;
     endtask
 
     // Darkness long enough for the detector and the sequencer to come to
-    // rest, then a reset. rx_en is low by then, so the reset moves no charge.
+    // rest, then a reset and its blank. rx_en is low by then, so the reset
+    // moves no charge.
     task automatic prepare(input logic range, input bit direct_drive);
         direct    = 1'b0;
         raw_drive = 1'b0;
@@ -267,7 +269,7 @@ module seq_bench;
         repeat (2) @(negedge clk);
         rst_n     = 1'b1;
         direct    = direct_drive;
-        repeat (4) @(negedge clk);
+        repeat (RESET_BLANK + 4) @(negedge clk);
         clear_events();
     endtask
 
@@ -509,15 +511,14 @@ module seq_bench;
     // ------------------------------------------------------------------------
     // Resets
     // ------------------------------------------------------------------------
-    // With light, the sequencer must wake again after exactly the debounce,
-    // because a reset starts past every blank. In the dark it must stay
-    // asleep.
+    // With light, the sequencer must wake again after exactly the reset's
+    // blank and the debounce. In the dark it must stay asleep.
 
     task automatic expect_rewake(input realtime released);
         expect_that(reset_leaks == 0, "an output was high during reset");
         expect_that(rx_rises == 1, $sformatf("rx_en rose %0d times after the release", rx_rises));
         if (rx_rises >= 1)
-            expect_that(edges_between(released, rx_rise_t) == SYNC + DEBOUNCE,
+            expect_that(edges_between(released, rx_rise_t) == RESET_BLANK + DEBOUNCE,
                         $sformatf("rx_en rose %0d clocks after the release", edges_between(released, rx_rise_t)));
         expect_that(raw_falls == 0 || raw_first_fall_t >= rx_rise_t, "light_raw fell before rx_en rose");
         expect_that(light_rises == 1, $sformatf("light rose %0d times after the release", light_rises));
