@@ -132,16 +132,34 @@ the drawn TIA and post-amplifier cell. The closest are the noise at ff,
 at the same point (13.3 dB against 12 dB), which stand as rows of the
 receiver's configuration at 1.62 V.
 
-Open items, with their reasons, stand in `signoff/pending`: the model, the
-sequencer's own bench and flow, two planted faults (one that moves a
-figure of the model, one in the sequencer), the datasheet, and three design
-budgets that the design misses (wake-up time, TIA current, offset-loop
-corner).
+### Sequencer
+
+`rtl/sequencer.sv` debounces the light detector on the chip's 25 MHz
+clock and sets rx_en and light (section 5 of the datasheet gives its
+states and counts). Its self-checking testbench in `bench/seq/` runs it in
+Icarus with a behavioural light detector and the receiver's real-number
+model, and a reset test counts unknown outputs after reset; `seq_sim`
+runs both. `scripts/seq_flow.tcl` takes it through the stock
+OpenROAD-flow-scripts flow on sky130hd at 25 MHz, with the design's
+settings in `flow/sequencer/`, and times the routed block at the slow and
+fast corners with a 5 % derate; `seq_flow` runs it, and `make flow` runs it
+by hand.
+
+### Datasheet
+
+`doc/datasheet.rst` is the receiver's datasheet. Its characteristics,
+layout and status tables are filled by `make results` from the same run as
+the table above, and its curves (`doc/plot_*.png`) are drawn by `make
+plots` from that run's folders with gnuplot, which `make plots` installs
+where it is missing. `RUN=DIR` points both at a run made in another clone.
+
+Open items, with their reasons, stand in `signoff/pending`.
 
 ## Use
 
 The main job runs the link bench at typical: the whole receiver with the
-sequencer wakes on light and receives one PRBS7 period.
+sequencer wakes on light and receives one PRBS7 period. It says what it
+runs and how long it takes before it starts (about 8 minutes on one core).
 
     make sim
 
@@ -160,8 +178,11 @@ missing Debian package.
 |---|---|
 | `signoff` | The project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. |
 | ngspice 45 | Simulation, with XSPICE d_cosim running Icarus for the sequencer |
-| Icarus Verilog | Compiles `rtl/sequencer.sv` for d_cosim |
-| Tcl 8.6 (tclsh, tcltest) | Stimulus generator, eye and link measurements, tests |
+| Icarus Verilog | Compiles `rtl/sequencer.sv` for d_cosim, and runs the sequencer's testbench and the real-number model |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | The sequencer's flow on sky130hd (`$FLOW_HOME`, by default `/opt/orfs/flow`) |
+| KLayout | DRC of the flow's GDS, inside the stock flow |
+| gnuplot | The datasheet's curves, for `make plots` only |
+| Tcl 8.6 (tclsh, tcltest) | Stimulus generator, measurements, the model bench, the flow script, the datasheet tables and curves, tests |
 | Magic | Runs the layout scripts and folds the TIA's extraction; signoff runs its own Magic and netgen for DRC, LVS and extraction |
 | KLayout's Python module (`$PYTHON_EXE`) | Renders the layout pictures for `make pictures` |
 | SKY130 PDK | Device models and Magic's technology under `$PDK_ROOT/sky130A` |
@@ -182,9 +203,11 @@ No row uses them, so `signoff run` does not run them.
 | `cells/` | One SPICE subcircuit a block, and the top level |
 | `layout/` | One Magic script a drawn cell |
 | `rtl/` | The sequencer |
-| `bench/` | ngspice testbenches, the photodiode model and the generated PRBS7 stimuli |
-| `scripts/` | Stimulus generator and measurements (Tcl), layout pictures (Python) |
+| `model/` | The receiver's real-number model (SystemVerilog) |
+| `flow/` | The sequencer's settings and constraints for the stock flow |
+| `bench/` | ngspice testbenches, the photodiode model, the generated PRBS7 stimuli, and the sequencer's Icarus testbenches in `bench/seq/` |
+| `scripts/` | Stimulus generator, measurements, model bench, flow script, datasheet tables and curves (Tcl), layout pictures (Python) |
 | `signoff/` | Sign-off configurations (the receiver and each drawn cell), the locked limits and the open items |
 | `crossings/` | The configuration that adds the crossing corners, outside CI |
 | `tests/` | Measurement tests, their input cases, and planted faults |
-| `doc/` | Design review, design notes, layout pictures and recorded runs |
+| `doc/` | Datasheet and its curves, design review, design notes, layout pictures and recorded runs |
