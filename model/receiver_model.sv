@@ -5,7 +5,7 @@
 `timescale 1ps / 1fs
 
 module receiver_model #(
-    parameter real STEP_S   = 50e-12,
+    parameter real STEP_S   = 200e-12,
     parameter bit  NOISE_ON = 1
 ) (
     input  real  iph_a,       // photocurrent into in, A (average plus signal)

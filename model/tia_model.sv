@@ -5,7 +5,7 @@
 `timescale 1ps / 1fs
 
 module tia_model #(
-    parameter real STEP_S = 50e-12
+    parameter real STEP_S = 200e-12
 ) (
     input  logic clock,
     input  logic enable,

@@ -1,0 +1,563 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# model.tcl : block fits, then the real-number model at one corner
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] eye.tcl]
+
+namespace eval model {
+    variable root         [file normalize [file join [file dirname [info script]] ..]]
+    variable responsivity 0.3
+    variable step         200e-12
+    variable record_bits  100000
+    variable settle_bits  1500
+    variable ipp_ber      2.4e-6
+    variable ipp_eye      4e-6
+    variable seed         1
+    variable sources      {}
+}
+
+# ============================================================================
+# Environment and netlist
+# ============================================================================
+
+proc model::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench under signoff"
+    }
+    return $::env($name)
+}
+
+# Which blocks the netlist holds as schematics and which as extractions,
+# from the comment line that signoff writes ahead of each block
+proc model::netlist_sources {path} {
+    if {![file readable $path]} {
+        error "netlist $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {-> cell extracted} [regexp -all -inline -line {^\* (\w+)(, extracted by [^\n]*)?$} $text] {
+        if {![regexp -line "^\\.subckt $cell\\s" $text]} {
+            continue
+        }
+        if {$extracted ne ""} {
+            dict set found $cell extracted
+        } elseif {![dict exists $found $cell]} {
+            dict set found $cell schematic
+        }
+    }
+    foreach cell {tia postamp_cell offset_loop bias light_detector} {
+        if {![dict exists $found $cell]} {
+            error "netlist $path holds no block $cell"
+        }
+    }
+    return $found
+}
+
+# Where a parameter comes from: its deck, the corner and the blocks it
+# simulates, each extracted or schematic
+proc model::origin {deck blocks} {
+    variable sources
+    set words {}
+    foreach block $blocks {
+        lappend words "$block [dict get $sources $block]"
+    }
+    return "from $deck at [env SIGNOFF_CORNER], [join $words {, }]"
+}
+
+# ============================================================================
+# ngspice
+# ============================================================================
+
+proc model::includes {} {
+    variable root
+    set lines [list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
+    foreach path {cells/postamp.spice cells/lomfiberfrontend.spice bench/lib/photodiode.spice bench/lib/fixture.spice} {
+        lappend lines ".include [file join $root $path]"
+    }
+    return [join $lines "\n"]
+}
+
+# Runs a deck in the run folder with signoff's own start-up lines, which
+# change the results of a plain run. Any error or a missing output fails.
+proc model::simulate {name text outputs} {
+    set directory [env SIGNOFF_DIR]
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+    set channel [open [file join $directory $name.sp] w]
+    puts $channel $text
+    close $channel
+    foreach output $outputs {
+        file delete -force [file join $directory $output]
+    }
+    set status [catch {exec sh -c "cd '$directory' && ngspice -b $name.sp > $name.log 2>&1"} message]
+    set channel [open [file join $directory $name.log] r]
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on $name.sp: $message"
+    }
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)|singular matrix|timestep too small|simulation\(s\) aborted} $line]} {
+            error "ngspice reported in $name.log: [string trim $line]"
+        }
+    }
+    foreach output $outputs {
+        if {![file exists [file join $directory $output]]} {
+            error "$name.sp did not write $output"
+        }
+    }
+    return $log
+}
+
+# A name = value line that a deck echoed into its log
+proc model::logged {log name} {
+    if {![regexp -line "^$name = (\\S+)\\s*\$" $log -> value] || ![fit::is_number $value]} {
+        error "the log gives no value for $name"
+    }
+    return $value
+}
+
+# ============================================================================
+# Block simulations
+# ============================================================================
+
+# Whole receiver from the photodiode, as the TIA's own bench connects it:
+# AC of the TIA and of each post-amplifier cell, and .noise to the outputs,
+# in the high range at 2 uA and the low range at 50 uA average.
+proc model::receiver_deck {} {
+    set range {
+ac dec 40 1k 5g
+let zt = v(xfix.xdut.tia_p) - v(xfix.xdut.tia_n)
+let o1 = v(xfix.xdut.xpost.o1p) - v(xfix.xdut.xpost.o1n)
+let o2 = v(xfix.xdut.xpost.o2p) - v(xfix.xdut.xpost.o2n)
+let o3 = v(outp) - v(outn)
+let zt_ohm = mag(zt)
+let zt_phase_deg = cph(zt) * 180 / pi
+let cell1 = mag(o1 / zt)
+let cell2 = mag(o2 / o1)
+let cell3 = mag(o3 / o2)
+let chain_ohm = mag(o3)
+wrdata ac_RANGE.txt zt_ohm zt_phase_deg cell1 cell2 cell3 chain_ohm
+noise v(outp, outn) vprobe dec 20 1k 2g 0
+echo "onoise_RANGE = $&onoise_total"
+setplot previous
+wrdata noise_RANGE.txt inoise_spectrum
+}
+    return "model_receiver : whole receiver, AC and noise in both ranges
+[includes]
+
+.param iavg = 2u
+.param low  = 0
+
+vdd     vdd 0 {vdd}
+vlight  light 0 0.5
+vprobe  probe 0 dc 0 ac 1
+vlow    low_range 0 {low * vdd}
+vrx     rx_en 0 {vdd}
+xfix    vdd light probe low_range rx_en outp outn light_raw fixture ipp={2 * iavg}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+[string map {RANGE high} $range]
+alterparam low = 1
+alterparam iavg = 50u
+reset
+[string map {RANGE low} $range]
+.endc
+.end"
+}
+
+# The offset loop opened between the outputs and its sense inputs, as the
+# loop-gain bench does, with ammeters in the source drains. A sense input
+# held 0.6 V off its output drives the integrator to either rail.
+proc model::loop_deck {} {
+    set range {
+alterparam force = 0
+reset
+ac dec 40 100 100meg
+let loop_gain = -(v(outp) - v(outn)) / (v(sense_p) - v(sense_n))
+let loop_mag = mag(loop_gain)
+let loop_phase_deg = cph(loop_gain) * 180 / pi
+wrdata loop_RANGE.txt loop_mag loop_phase_deg
+alterparam force = 0.6
+reset
+op
+let source_most = i(vsource_s) - i(vsource_r)
+echo "most_RANGE = $&source_most"
+alterparam force = -0.6
+reset
+op
+let source_least = i(vsource_s) - i(vsource_r)
+echo "least_RANGE = $&source_least"
+}
+    return "model_loop : offset loop gain and full scale in both ranges
+[includes]
+
+.param iph_ua = 2
+.param low    = 0
+.param force  = 0
+
+vdd       vdd 0 {vdd}
+vlow      low_range 0 {low * vdd}
+vrx       rx_en 0 {vdd}
+
+xbias     vdd 0 rx_en ib_tia ib_post ib_loop ib_det                          bias
+xtia      vdd 0 in in_rep pd_bias tia_p tia_n low_range rx_en ib_tia         tia
+xpost     vdd 0 tia_p tia_n outn outp ib_post rx_en                          postamp
+xloop     vdd 0 sense_p sense_n loop_in loop_in_rep low_range rx_en ib_loop  offset_loop
+xdet      vdd 0 pd_bias light_raw ib_det                                     light_detector
+vsource_s loop_in     in     0
+vsource_r loop_in_rep in_rep 0
+
+cw_in     in      0  20f
+cw_in_rep in_rep  0  10f
+cw_pd     pd_bias 0  15f
+cw_tia_p  tia_p   0  10f
+cw_tia_n  tia_n   0  10f
+cw_out_p  outp    0  20f
+cw_out_n  outn    0  20f
+cload_p   outp    0  50f
+cload_n   outn    0  50f
+
+vinj_p    sense_p outp dc {force}  ac 0.5
+vinj_n    sense_n outn dc {-force} ac -0.5
+
+xpd       in pd_bias jk ja photodiode
+iph       jk ja {iph_ua * 1u}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+[string map {RANGE high} $range]
+alterparam low = 1
+alterparam iph_ua = 50
+[string map {RANGE low} $range]
+.endc
+.end"
+}
+
+# The three cells fed from the bias block and loaded as in the cell bench,
+# driven far past their limit
+proc model::limit_deck {} {
+    return "model_limit : post-amplifier cells driven to their limit
+[includes]
+
+vdd   vdd   0     {vdd}
+ven   rx_en 0     {vdd}
+xbias vdd 0 rx_en ib_tia ib_post ib_loop ib_det bias
+xlt   ib_tia  ib_tia  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xll   ib_loop ib_loop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
+xld   ib_det  ib_det  0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+vcm   cm    0     {vdd - 0.4}
+vip   sp    cm    0.2
+vin   sn    cm    -0.2
+rsp   sp    inp   100
+rsn   sn    inn   100
+xdut  vdd 0 inp inn outp outn ib_post rx_en postamp
+
+clp   outp  0     50f
+cln   outn  0     50f
+csp   outp  0     10f
+csn   outn  0     10f
+rsnp  outp  0     230k
+rsnn  outn  0     230k
+
+.control
+op
+let limit1 = abs(v(xdut.o1p) - v(xdut.o1n))
+let limit2 = abs(v(xdut.o2p) - v(xdut.o2n))
+let limit3 = abs(v(outp) - v(outn))
+echo \"limit1 = \$&limit1\"
+echo \"limit2 = \$&limit2\"
+echo \"limit3 = \$&limit3\"
+.endc
+.end"
+}
+
+# ============================================================================
+# Fits
+# ============================================================================
+
+proc model::param {name value unit source} {
+    variable params
+    lappend params [list $name $value $unit $source]
+    puts [format "param %-16s %-12.6g %-9s %s" $name $value $unit $source]
+}
+
+proc model::fit_receiver {} {
+    variable sources
+    set receiver_blocks {tia postamp_cell offset_loop bias light_detector}
+    foreach range {high low} {
+        set table [fit::read_columns [file join [env SIGNOFF_DIR] ac_$range.txt]]
+        set freqs [fit::column $table frequency]
+        set zt [fit::column $table zt_ohm]
+        set source [origin "model_receiver AC, $range range" $receiver_blocks]
+
+        set zt0 [fit::at $freqs $zt 10e6]
+        set bandwidth [fit::bandwidth $freqs $zt 10e6]
+        lassign [fit::second_order $freqs $zt $zt0 10e6 [expr {1.5 * $bandwidth}]] f0 q
+        param zt_$range $zt0 ohm $source
+        param f0_$range $f0 Hz $source
+        param q_$range $q {} $source
+        set fitted($range) [list $freqs $zt [fit::column $table zt_phase_deg]]
+        set transistor_bw($range) $bandwidth
+
+        # cells in place, from the high range, where they are small-signal
+        if {$range eq "high"} {
+            foreach cell {1 2 3} {
+                set gains [fit::column $table cell$cell]
+                param cell${cell}_gain [fit::at $freqs $gains 10e6] V/V $source
+                param cell${cell}_pole [fit::bandwidth $freqs $gains 10e6 first] Hz $source
+            }
+        }
+
+        # zt files for the datasheet
+        set channel [open [file join [env SIGNOFF_DIR] zt_$range.txt] w]
+        puts $channel "# frequency_hz zt_ohm phase_deg"
+        foreach f $freqs magnitude $zt phase [fit::column $table zt_phase_deg] {
+            puts $channel [format "%.6e %.6e %.3f" $f $magnitude $phase]
+        }
+        close $channel
+    }
+    return [array get transistor_bw]
+}
+
+# The fit is weighted by the whole receiver's gain, so that it follows the
+# output noise that the bit-error estimate uses.
+proc model::fit_noise {log} {
+    variable step
+    set receiver_blocks {tia postamp_cell offset_loop bias light_detector}
+    foreach range {high low} {
+        set ac [fit::read_columns [file join [env SIGNOFF_DIR] ac_$range.txt]]
+        set table [fit::read_columns [file join [env SIGNOFF_DIR] noise_$range.txt]]
+        set freqs [fit::column $table frequency]
+        set density [fit::column $table inoise_spectrum]
+        set gains [lmap f $freqs {fit::at [fit::column $ac frequency] [fit::column $ac chain_ohm] $f}]
+        lassign [fit::noise $freqs $density 2e9 $step [lmap gain $gains {expr {$gain * $gain}}]] white rise
+        set source [origin "model_receiver .noise, $range range" $receiver_blocks]
+        param noise_white_$range $white A2/Hz $source
+        param noise_rise_$range $rise A2/Hz3 $source
+        set fitted [lmap f $freqs {expr {sqrt($white + $rise * [fit::rise_shape $f $step])}}]
+        puts [format "in_rms_%s_na = %.4g" $range [expr {1e9 * [fit::integrate $freqs $density 1e3 250e6]}]]
+        puts [format "in_rms_%s_fit_na = %.4g" $range [expr {1e9 * [fit::integrate $freqs $fitted 1e3 250e6]}]]
+        puts [format "out_noise_%s_mv = %.4g" $range [expr {1e3 * [logged $log onoise_$range]}]]
+        if {$range eq "high"} {
+            set channel [open [file join [env SIGNOFF_DIR] noise.txt] w]
+            puts $channel "# frequency_hz transistor_a_rthz model_a_rthz"
+            foreach f $freqs measured $density model $fitted {
+                puts $channel [format "%.6e %.6e %.6e" $f $measured $model]
+            }
+            close $channel
+        }
+    }
+}
+
+proc model::fit_loop {log chain} {
+    set loop_blocks {tia postamp_cell offset_loop bias light_detector}
+    foreach range {high low} {
+        set table [fit::read_columns [file join [env SIGNOFF_DIR] loop_$range.txt]]
+        lassign [fit::phase_margin [fit::column $table frequency] [fit::column $table loop_mag] \
+                     [fit::column $table loop_phase_deg]] unity margin
+        lassign [fit::offset_loop $unity $margin [dict get $chain $range]] gain pole
+        set source [origin "model_loop AC, $range range" $loop_blocks]
+        param loop_gain_$range $gain A/Vs $source
+        if {$range eq "high"} {
+            param sense_pole $pole Hz $source
+        }
+        puts [format "loop_unity_%s_khz = %.4g" $range [expr {$unity / 1e3}]]
+        puts [format "loop_pm_%s_deg = %.4g" $range $margin]
+
+        set most [logged $log most_$range]
+        set least [logged $log least_$range]
+        if {$most <= $least} {
+            error "the loop's full scale in the $range range is not ordered: $least to $most A"
+        }
+        set source [origin "model_loop DC, $range range" $loop_blocks]
+        param loop_max_$range $most A $source
+        param loop_min_$range $least A $source
+    }
+}
+
+proc model::fit_limits {log} {
+    set source [origin "model_limit DC" {postamp_cell bias}]
+    foreach cell {1 2 3} {
+        param cell${cell}_limit [logged $log limit$cell] V $source
+    }
+}
+
+proc model::value {name} {
+    variable params
+    foreach entry $params {
+        if {[lindex $entry 0] eq $name} {
+            return [lindex $entry 1]
+        }
+    }
+    error "no parameter $name was fitted"
+}
+
+proc model::write_params {} {
+    variable params
+    set channel [open [file join [env SIGNOFF_DIR] params.txt] w]
+    puts $channel "# parameter value unit source"
+    foreach entry $params {
+        lassign $entry name value unit source
+        puts $channel [format "%-16s %-14.8g %-7s %s" $name $value [expr {$unit eq "" ? "1" : $unit}] $source]
+    }
+    close $channel
+}
+
+# ============================================================================
+# Model runs
+# ============================================================================
+
+proc model::compile {name noisy} {
+    variable root
+    variable step
+    set directory [env SIGNOFF_DIR]
+    set sources [concat [list [file join $root bench model_tb.sv]] [lsort [glob [file join $root model *.sv]]]]
+    exec iverilog -g2012 -P model_tb.STEP_S=$step -P model_tb.NOISY=$noisy \
+        -o [file join $directory $name.vvp] {*}$sources 2>@1
+}
+
+proc model::run {name arguments} {
+    variable seed
+    set directory [env SIGNOFF_DIR]
+    set command [list vvp -n [file join $directory $name.vvp] \
+                     +model_params=[file join $directory params.txt] +seed=$seed {*}$arguments]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "the model run $name failed: $output"
+    }
+    if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $output line]} {
+        error "the model run $name reported: $line"
+    }
+}
+
+# Bit sequence of a record, skipping the settling bits
+proc model::sequence {order count skip} {
+    if {$order == 7} {
+        return [lrange [prbs::prbs7 [expr {$skip + $count}]] $skip end]
+    }
+    error "no PRBS$order generator here"
+}
+
+proc model::measure_eye {} {
+    variable ipp_eye
+    variable settle_bits
+    set ui 4e-9
+    set path [file join [env SIGNOFF_DIR] eye_model.txt]
+    run clean [list +mode=eye +out=$path +order=7 +bits=259 +settle=[expr {$settle_bits - 1}] +ipp=$ipp_eye]
+    set table [wave::read $path]
+    set bits [sequence 7 254 $settle_bits]
+    lassign [eye::measure [wave::column $table time] [wave::column $table vdiff] $bits \
+                 [expr {$settle_bits * $ui}] $ui [expr {3 * $ui}]] width height
+    puts [format "eye_width_ui = %.4f" $width]
+    puts [format "eye_height_mv = %.2f" [expr {$height * 1000.0}]]
+}
+
+proc model::bandwidth {} {
+    set path [file join [env SIGNOFF_DIR] sweep.txt]
+    run clean [list +mode=sweep +out=$path +start=10e6 +stop=3e9 +points=61]
+    set table [fit::read_columns $path]
+    set freqs [fit::column $table frequency_hz]
+    return [list [fit::bandwidth $freqs [fit::column $table zt_ohm] 10e6] \
+                 [fit::bandwidth $freqs [fit::column $table chain_ohm] 10e6]]
+}
+
+# Sensitivity from one record: the clean samples at the best phase against
+# the sigma of the model's own noise there, scaled from the record's level
+proc model::sensitivity {order} {
+    variable ipp_ber
+    variable settle_bits
+    variable record_bits
+    variable responsivity
+    set path [file join [env SIGNOFF_DIR] bits_prbs$order.txt]
+    run noisy [list +mode=bits +out=$path +order=$order +bits=$record_bits +settle=$settle_bits +ipp=$ipp_ber]
+    set record [ber::read_record $path]
+    set bits [dict get $record bits]
+    lassign [ber::best_phase $bits [dict get $record clean]] phase lowest_one highest_zero
+    set sigma [ber::sigma [lindex [dict get $record noise] $phase]]
+    set distances [ber::histogram [ber::distances $bits [lindex [dict get $record clean] $phase]]]
+    set scale [ber::scale_at $distances $sigma -12]
+    set reference [ber::dbm $ipp_ber $responsivity]
+    puts [format "sigma_prbs%d_mv = %.4g" $order [expr {$sigma * 1e3}]]
+    puts [format "opening_prbs%d_mv = %.4g" $order [expr {1e3 * min($lowest_one, -$highest_zero)}]]
+    puts [format "sensitivity_prbs%d_dbm = %.4f" $order [expr {$reference + 10 * log10($scale)}]]
+    return [list $distances $sigma [expr {$reference + 10 * log10($scale)}]]
+}
+
+# ============================================================================
+# Main
+# ============================================================================
+
+proc model::main {} {
+    variable sources
+    variable params {}
+    variable responsivity
+    variable ipp_ber
+    set started [clock milliseconds]
+    set sources [netlist_sources [env SIGNOFF_NETLIST]]
+
+    set receiver_log [simulate model_receiver [receiver_deck] {ac_high.txt ac_low.txt noise_high.txt noise_low.txt}]
+    set limit_log [simulate model_limit [limit_deck] {}]
+    set loop_log [simulate model_loop [loop_deck] {loop_high.txt loop_low.txt}]
+
+    set transistor_bw [fit_receiver]
+    fit_limits $limit_log
+    fit_noise $receiver_log
+    set chain {}
+    foreach range {high low} {
+        dict set chain $range [expr {[value zt_$range] * [value cell1_gain] * [value cell2_gain] * [value cell3_gain]}]
+    }
+    fit_loop $loop_log $chain
+    write_params
+
+    compile clean 0
+    compile noisy 1
+    lassign [bandwidth] model_bw model_chain_bw
+    set bw [dict get $transistor_bw high]
+    puts [format "bw_transistor_mhz = %.4g" [expr {$bw / 1e6}]]
+    puts [format "bw_model_mhz = %.4g" [expr {$model_bw / 1e6}]]
+    puts [format "bw_error_pct = %.3f" [expr {100.0 * abs($model_bw - $bw) / $bw}]]
+    puts [format "chain_bw_model_mhz = %.4g" [expr {$model_chain_bw / 1e6}]]
+
+    measure_eye
+
+    set worst -Inf
+    foreach order {7 15} {
+        lassign [sensitivity $order] distances($order) sigma($order) level
+        if {$level > $worst} {
+            set worst $level
+            set worst_order $order
+        }
+    }
+    puts [format "sensitivity_dbm = %.4f" $worst]
+
+    # error rate against average power, from the worse record
+    set reference [ber::dbm $ipp_ber $responsivity]
+    set channel [open [file join [env SIGNOFF_DIR] ber.txt] w]
+    puts $channel "# power_dbm log10_ber (model, PRBS$worst_order)"
+    for {set tenth -40} {$tenth <= 20} {incr tenth 2} {
+        set power [expr {$worst + $tenth / 10.0}]
+        set scale [expr {pow(10.0, ($power - $reference) / 10.0)}]
+        puts $channel [format "%.2f %.4f" $power [ber::log10_rate $distances($worst_order) $sigma($worst_order) $scale]]
+    }
+    close $channel
+
+    puts [format "bench_minutes = %.2f" [expr {([clock milliseconds] - $started) / 60000.0}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# model.test : model fits and bit-error estimates on known answers
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+
+# scratch files under build/, out of the tree
+configure -tmpdir [file join [file dirname $here] build tests]
+file mkdir [temporaryDirectory]
+
+source [file join $here .. scripts model.tcl]
+
+set pi [expr {acos(-1)}]
+
+# Within a relative tolerance
+proc close_to {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+proc sweep {start stop count} {
+    lmap index [lseq $count] {expr {$start * pow($stop / $start, $index / ($count - 1.0))}}
+}
+if {[info commands lseq] eq ""} {
+    proc lseq {count} {
+        set values {}
+        for {set index 0} {$index < $count} {incr index} { lappend values $index }
+        return $values
+    }
+}
+
+proc write_file {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# ============================================================================
+# Responses
+# ============================================================================
+
+test bandwidth-one-pole {a 100 MHz pole reads 100 MHz} -body {
+    set freqs [sweep 1e6 5e9 200]
+    set mags [lmap f $freqs {expr {2000.0 / sqrt(1 + ($f / 100e6) ** 2)}}]
+    close_to [fit::bandwidth $freqs $mags 10e6] 100e6 0.01
+} -result ok
+
+test bandwidth-last-fall {a response that dips, recovers and falls reads its last fall} -body {
+    set freqs [sweep 1e6 5e9 400]
+    set mags [lmap f $freqs {
+        expr {(($f > 50e6 && $f < 60e6) ? 0.5 : 1.0) / sqrt(1 + ($f / 300e6) ** 4)}
+    }]
+    list [close_to [fit::bandwidth $freqs $mags 10e6] 300e6 0.01] [close_to [fit::bandwidth $freqs $mags 10e6 first] 50e6 0.02]
+} -result {ok ok}
+
+test bandwidth-never-falls {a flat response fails} -body {
+    set freqs [sweep 1e6 5e9 50]
+    fit::bandwidth $freqs [lrepeat 50 1.0] 10e6
+} -returnCodes error -match glob -result {*never falls*}
+
+test second-order-recovers {pole frequency and Q of a known two-pole response} -body {
+    set freqs [sweep 1e6 3e9 160]
+    set mags [lmap f $freqs {fit::second_order_mag 2300.0 450e6 0.9 $f}]
+    lassign [fit::second_order $freqs $mags 2300.0 10e6 800e6] f0 q
+    list [close_to $f0 450e6 0.01] [close_to $q 0.9 0.01]
+} -result {ok ok}
+
+test second-order-low-q {real poles, Q below one half} -body {
+    set freqs [sweep 1e6 3e9 160]
+    set mags [lmap f $freqs {fit::second_order_mag 300.0 200e6 0.35 $f}]
+    lassign [fit::second_order $freqs $mags 300.0 10e6 400e6] f0 q
+    list [close_to $f0 200e6 0.01] [close_to $q 0.35 0.01]
+} -result {ok ok}
+
+# ============================================================================
+# Offset loop
+# ============================================================================
+
+test loop-round-trip {gain and sense pole come back from a synthetic loop gain} -body {
+    set gain 2.8
+    set pole 1.2e6
+    set chain 3.5e5
+    set freqs [sweep 100 100e6 400]
+    set mags {}
+    set phases {}
+    foreach f $freqs {
+        set w [expr {2 * $pi * $f}]
+        lappend mags [expr {$gain * $chain / $w / sqrt(1 + ($f / $pole) ** 2)}]
+        lappend phases [expr {-90.0 - atan($f / $pole) * 180 / $pi}]
+    }
+    lassign [fit::phase_margin $freqs $mags $phases] unity margin
+    lassign [fit::offset_loop $unity $margin $chain] got_gain got_pole
+    list [close_to $got_gain $gain 0.01] [close_to $got_pole $pole 0.02]
+} -result {ok ok}
+
+test loop-margin-sign {a loop with extra lag reads a smaller margin} -body {
+    set freqs [sweep 100 100e6 400]
+    set mags [lmap f $freqs {expr {1e5 / $f}}]
+    set lead [fit::phase_margin $freqs $mags [lrepeat 400 -100.0]]
+    set lag [fit::phase_margin $freqs $mags [lrepeat 400 -150.0]]
+    list [close_to [lindex $lead 1] 80.0 0.001] [close_to [lindex $lag 1] 30.0 0.001] [close_to [lindex $lead 0] 1e5 0.01]
+} -result {ok ok ok}
+
+test loop-no-margin {a margin of 90 deg or more cannot be fitted} -body {
+    fit::offset_loop 1e5 95.0 1e5
+} -returnCodes error -match glob -result {*does not fit*}
+
+# ============================================================================
+# Noise
+# ============================================================================
+
+test noise-recovers {white and rising parts come back from their sum} -body {
+    set freqs [sweep 1e3 2e9 140]
+    set step 200e-12
+    set densities [lmap f $freqs {expr {sqrt(4e-23 + 8e-39 * [fit::rise_shape $f $step])}}]
+    lassign [fit::noise $freqs $densities 2e9 $step [lrepeat 140 1.0]] white rise
+    list [close_to $white 4e-23 0.01] [close_to $rise 8e-39 0.01]
+} -result {ok ok}
+
+test noise-rise-shape {the rising part is f^2 well below the step rate} -body {
+    close_to [fit::rise_shape 10e6 200e-12] 1e14 0.001
+} -result ok
+
+test noise-white-only {a white density fits with no rising part} -body {
+    set freqs [sweep 1e3 1e9 100]
+    lassign [fit::noise $freqs [lrepeat 100 10e-12] 1e9 200e-12 [lrepeat 100 1.0]] white rise
+    list [close_to $white 1e-22 0.001] [expr {$rise < 1e-45}]
+} -result {ok 1}
+
+test noise-integral {10 pA/rtHz from 1 kHz to 250 MHz is 158 nA} -body {
+    set freqs [sweep 1e3 1e9 200]
+    close_to [fit::integrate $freqs [lrepeat 200 10e-12] 1e3 250e6] 158.11e-9 0.005
+} -result ok
+
+test noise-short-sweep {a sweep that stops short of the band fails} -body {
+    set freqs [sweep 1e3 100e6 50]
+    fit::integrate $freqs [lrepeat 50 1e-11] 1e3 250e6
+} -returnCodes error -match glob -result {*does not cover*}
+
+# ============================================================================
+# Bit errors
+# ============================================================================
+
+test q-known {Q(0), Q(1), Q(-1) and Q(7.0345)} -body {
+    list [close_to [ber::log10_q 0.0] [expr {log10(0.5)}] 1e-6] \
+         [close_to [expr {pow(10, [ber::log10_q 1.0])}] 0.158655 1e-5] \
+         [close_to [expr {pow(10, [ber::log10_q -1.0])}] 0.841345 1e-5] \
+         [close_to [ber::log10_q 7.0345] -12.0 0.001]
+} -result {ok ok ok ok}
+
+test q-far-tail {the tail stays finite far out} -body {
+    expr {[ber::log10_q 60.0] < -700 && [ber::log10_q 60.0] > -800}
+} -result 1
+
+test distances-sign {a one below the threshold counts against the eye} -body {
+    list [ber::distances {1 0} {0.1 -0.2}] [ber::distances {1 0} {-0.1 0.2}]
+} -result {{0.1 0.2} {-0.2 -0.1}}
+
+test scale-known {equal distances of 0.1 V with 10 mV of noise reach 1e-12 at 0.70345} -body {
+    close_to [ber::scale_at [ber::histogram [lrepeat 1000 0.1]] 0.01 -12] 0.70345 0.001
+} -result ok
+
+test scale-worst-bit {one weak bit in a thousand sets the level} -body {
+    set distances [lsort -real [concat [lrepeat 999 0.2] 0.05]]
+    close_to [ber::scale_at [ber::histogram $distances] 0.01 -12] [expr {5.9978 * 0.01 / 0.05}] 0.001
+} -result ok
+
+test scale-closed {a closed eye never reaches the target} -body {
+    ber::scale_at [ber::histogram {-0.05 0.1 0.1}] 0.01 -12
+} -returnCodes error -match glob -result {*closed*}
+
+test histogram-rounds-down {distances share a bin at four digits, rounded down} -body {
+    ber::histogram {0.012345 0.012349 0.5}
+} -result {{0.01234 2} {0.5 1}}
+
+test dbm-level {2.4 uApp at 0.3 A/W is 4 uW average, -23.98 dBm} -body {
+    close_to [ber::dbm 2.4e-6 0.3] -23.979 0.0001
+} -result ok
+
+test best-phase-first {the open phase wins when it comes first} -body {
+    ber::best_phase {1 0 1} {{0.3 -0.3 0.2} {0.1 -0.1 0.1}}
+} -result {0 0.2 -0.3}
+
+test best-phase-last {the open phase wins when it comes last} -body {
+    ber::best_phase {1 0 1} {{0.1 -0.1 0.1} {0.3 -0.3 0.2}}
+} -result {1 0.2 -0.3}
+
+test best-phase-one-level {a record of ones alone fails} -body {
+    ber::best_phase {1 1} {{0.1 0.2}}
+} -returnCodes error -match glob -result {*only ones*}
+
+test sigma-known {sigma of a symmetric pair} -body {
+    close_to [ber::sigma {-1.0 1.0 -1.0 1.0}] [expr {sqrt(4.0 / 3.0)}] 1e-9
+} -result ok
+
+# ============================================================================
+# Inputs
+# ============================================================================
+
+test columns-read {a wrdata table is read by column name} -body {
+    set path [write_file table.txt " frequency zt_ohm\n 1e6 2000\n 2e6 1990\n"]
+    fit::column [fit::read_columns $path] zt_ohm
+} -result {2000 1990}
+
+test columns-missing {a missing table fails} -body {
+    fit::read_columns [file join [temporaryDirectory] none.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test columns-garbled {a garbled value fails} -body {
+    fit::read_columns [write_file garbled.txt "frequency zt_ohm\n1e6 2000\n2e6 nan?\n"]
+} -returnCodes error -match glob -result {*not a number*}
+
+test columns-headerless {a table without names fails} -body {
+    fit::read_columns [write_file headerless.txt "1e6 2000\n2e6 1990\n"]
+} -returnCodes error -match glob -result {*no header*}
+
+test record-short-line {a bit record with a short line fails} -body {
+    set header "# bit, clean output at 2 phases (V), noisy less clean at the same phases (V), first bit 0\n"
+    ber::read_record [write_file record.txt "${header}1 0.1 0.2 0.001 0.002\n0 -0.1 -0.2\n"]
+} -returnCodes error -match glob -result {*line 3*}
+
+test record-headerless {a bit record without its header fails} -body {
+    ber::read_record [write_file record.txt "1 0.1 0.2 0.001 0.002\n"]
+} -returnCodes error -match glob -result {*no header*}
+
+test record-read {a bit record is split by phase} -body {
+    set header "# bit, clean output at 2 phases (V), noisy less clean at the same phases (V), first bit 0\n"
+    set record [ber::read_record [write_file record.txt "${header}1 0.1 0.2 0.001 0.002\n0 -0.1 -0.2 0.003 0.004\n"]]
+    list [dict get $record bits] [dict get $record clean] [dict get $record noise]
+} -result {{1 0} {{0.1 -0.1} {0.2 -0.2}} {{0.001 0.003} {0.002 0.004}}}
+
+test netlist-sources {extracted and schematic blocks are told apart} -body {
+    set text "* The cells of bench model\n* tia, extracted by the project\n* tia\n.subckt tia a b\n.ends tia\n"
+    foreach cell {postamp_cell offset_loop bias light_detector} {
+        append text "* $cell[expr {$cell eq {postamp_cell} ? {, extracted by Magic} : {}}]\n.subckt $cell a b\n.ends $cell\n"
+    }
+    model::netlist_sources [write_file cells.spice $text]
+} -result {tia extracted postamp_cell extracted offset_loop schematic bias schematic light_detector schematic}
+
+test netlist-missing-block {a netlist without the offset loop fails} -body {
+    model::netlist_sources [write_file cells.spice "* tia\n.subckt tia a b\n.ends tia\n"]
+} -returnCodes error -match glob -result {*no block*}
+
+test logged-missing {a value the log does not hold fails} -body {
+    model::logged "limit1 = 0.88\nlimit2 = nan\n" limit2
+} -returnCodes error -match glob -result {*no value for limit2*}
+
+foreach name {table.txt garbled.txt headerless.txt record.txt cells.spice} {
+    file delete [file join [temporaryDirectory] $name]
+}
+cleanupTests
