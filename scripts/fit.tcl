@@ -317,11 +317,10 @@ proc ber::read_record {path} {
             close $channel
             error "bit record $path, line $row: [llength $line] values for [expr {2 * $phases + 1}]"
         }
-        foreach value $line {
-            if {![fit::is_number $value]} {
-                close $channel
-                error "bit record $path, line $row: '$value' is not a number"
-            }
+        # one pattern a line, since a check of every value took seconds
+        if {![regexp {^[-+0-9.eE ]+$} $line]} {
+            close $channel
+            error "bit record $path, line $row: '[string range $line 0 40]' is not a list of numbers"
         }
         lappend bits [lindex $line 0]
         for {set phase 0} {$phase < $phases} {incr phase} {

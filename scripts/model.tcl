@@ -465,7 +465,8 @@ proc model::measure_eye {} {
 
 proc model::bandwidth {} {
     set path [file join [env SIGNOFF_DIR] sweep.txt]
-    run clean [list +mode=sweep +out=$path +start=10e6 +stop=3e9 +points=61]
+    variable step
+    run clean [list +mode=sweep +out=$path +start=10e6 +stop=[expr {0.4 / $step}] +points=61]
     set table [fit::read_columns $path]
     set freqs [fit::column $table frequency_hz]
     return [list [fit::bandwidth $freqs [fit::column $table zt_ohm] 10e6] \
