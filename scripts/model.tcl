@@ -464,8 +464,8 @@ proc model::measure_eye {} {
 }
 
 proc model::bandwidth {} {
-    set path [file join [env SIGNOFF_DIR] sweep.txt]
     variable step
+    set path [file join [env SIGNOFF_DIR] sweep.txt]
     run clean [list +mode=sweep +out=$path +start=10e6 +stop=[expr {0.4 / $step}] +points=61]
     set table [fit::read_columns $path]
     set freqs [fit::column $table frequency_hz]
