@@ -12,7 +12,7 @@ namespace eval model {
     variable step         200e-12
     variable record_bits  100000
     variable settle_bits  1500
-    variable ipp_ber      2.4e-6
+    variable ipp_ber      0.6e-6
     variable ipp_eye      4e-6
     variable seed         1
     variable sources      {}
@@ -474,7 +474,11 @@ proc model::bandwidth {} {
 }
 
 # Sensitivity from one record: the clean samples at the best phase against
-# the sigma of the model's own noise there, scaled from the record's level
+# the sigma of the model's own noise there. The record runs at 0.6 uApp,
+# where the cells are still linear, and the samples are scaled to other
+# levels from there. At the level of the limit the cells would compress the
+# samples more than the noise and read optimistic, while the sign at the
+# decision, and so the error, follows the linear chain.
 proc model::sensitivity {order} {
     variable ipp_ber
     variable settle_bits
