@@ -67,9 +67,9 @@ module model_tb;
         real  zt_i, zt_q, out_i, out_q, zt, phase, chain;
 
         amplitude = 0.2e-6;
-        void'($value$plusargs("start=%f", start_hz));
-        void'($value$plusargs("stop=%f", stop_hz));
-        void'($value$plusargs("points=%d", points));
+        if (!$value$plusargs("start=%f", start_hz) || !$value$plusargs("stop=%f", stop_hz) ||
+            !$value$plusargs("points=%d", points) || points < 2)
+            $fatal(1, "model_tb: a sweep needs +start, +stop and +points of 2 or more");
         file = $fopen(path, "w");
         $fwrite(file, "# frequency_hz zt_ohm zt_phase_deg chain_ohm\n");
 
@@ -116,10 +116,11 @@ module model_tb;
         real  ipp, level, target, share, clean_at[PHASES], noise_at[PHASES];
         logic value;
 
-        void'($value$plusargs("order=%d", order));
-        void'($value$plusargs("bits=%d", total));
-        void'($value$plusargs("settle=%d", settle));
-        void'($value$plusargs("ipp=%f", ipp));
+        if (!$value$plusargs("order=%d", order) || !$value$plusargs("bits=%d", total) ||
+            !$value$plusargs("settle=%d", settle) || !$value$plusargs("ipp=%f", ipp))
+            $fatal(1, "model_tb: a record needs +order, +bits, +settle and +ipp");
+        if (order != 7 && order != 15)
+            $fatal(1, "model_tb: no PRBS%0d", order);
         stride = STEPS / PHASES;
         if (stride * PHASES != STEPS)
             $fatal(1, "model_tb: %0d phases do not divide %0d steps a bit", PHASES, STEPS);
