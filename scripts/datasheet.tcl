@@ -18,7 +18,7 @@ namespace eval datasheet {
         cell      "extracted cell"
         model     "model"
         rtl       "RTL, Icarus"
-        routed    "routed netlist"
+        routed    "routed layout"
     }
 
     # Parameter, conditions, bench, folder suffix after the corner (a glob,
@@ -63,8 +63,18 @@ namespace eval datasheet {
         {"light after light"              "as above"                          link         ""             t_light_us      max us    %.2f core}
         {"Bits received after light"      "one PRBS7 period"                  link         ""             bits_correct    min bits  %.0f core}
         {"Model"}
-        {"Model bandwidth error"          "high range, against the bench's AC" model      ""             bw_error_pct    max %     %.1f model}
-        {"Sensitivity"                    "BER 1e-12, full extinction"        model        ""             sensitivity_dbm max dBm   %.1f model}
+        {"TIA bandwidth, transistors"     "high range, the model bench's AC"  model        ""             bw_transistor_mhz min MHz %.0f core}
+        {"TIA bandwidth, model"           "high range, sine sweep"            model        ""             bw_model_mhz    min MHz   %.0f model}
+        {"Model bandwidth error"          "against the transistors"           model        ""             bw_error_pct    max %     %.1f model}
+        {"Model eye height"               "4 uApp PRBS7, no noise"            model        ""             eye_height_mv   min mV    %.0f model}
+        {"Model eye width"                "4 uApp PRBS7, no noise"            model        ""             eye_width_ui    min UI    %.2f model}
+        {"Sensitivity"                    "BER 1e-12, full extinction, PRBS7 and PRBS15" model "" sensitivity_dbm max dBm %.1f model}
+        {"Sequencer"}
+        {"Testbench failures"             "around the model"                  seq_sim      ""             failures        max -     %.0f rtl}
+        {"Unknown outputs after reset"    ""                                  seq_sim      ""             unknown_outputs max -     %.0f rtl}
+        {"Route violations"               "sky130hd, 25 MHz"                  seq_flow     ""             route_violations max -    %.0f routed}
+        {"Setup slack"                    "slow and fast corners, 5 % derate" seq_flow     ""             setup_slack_ns  min ns    %.2f routed}
+        {"Hold slack"                     "slow and fast corners, 5 % derate" seq_flow     ""             hold_slack_ns   min ns    %.2f routed}
     }
 }
 

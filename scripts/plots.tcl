@@ -202,8 +202,7 @@ set xlabel 'Frequency (Hz)'
 set ylabel 'Transimpedance (dBohm)'
 set xrange \[1e6:2e9\]
 set key bottom left
-plot [join $lines {, \\
-     }]"
+plot [join $lines {, }]"
     check_size $png
 }
 
@@ -227,8 +226,7 @@ set xlabel 'Frequency (Hz)'
 set ylabel 'Input-referred noise (pA/rtHz)'
 set xrange \[1e6:1e9\]
 set key top left
-plot [join $lines {, \\
-     }]"
+plot [join $lines {, }]"
     check_size $png
 }
 
@@ -249,8 +247,7 @@ set ylabel 'log10 BER'
 set yrange \[-16:0\]
 set arrow from graph 0, first -12 to graph 1, first -12 nohead dt 3 lc rgb '#606060'
 set key top right
-plot [join $lines {, \\
-     }]"
+plot [join $lines {, }]"
     check_size $png
 }
 
