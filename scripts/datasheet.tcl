@@ -283,6 +283,9 @@ proc datasheet::main {arguments} {
         error "no run folder at $spec; run make signoff first"
     }
     set text [content $path]
+    foreach key {characteristics layout status} {
+        fill $text $path $key ""
+    }
 
     set intro "Figures from [dict get $options -name]."
     set text [fill $text $path characteristics "$intro\n\n.. list-table::\n   :header-rows: 1\n   :widths: 26 30 8 8 8 7 13\n\n[table $spec]"]

@@ -85,7 +85,8 @@ test datasheet-markers {a datasheet without markers fails} -body {
     set channel [open $path w]
     puts $channel "Datasheet\n=========\n"
     close $channel
-    exec tclsh [file join $here .. scripts datasheet.tcl] -run [file dirname $spec] -datasheet $path -name test
+    exec tclsh [file join $here .. scripts datasheet.tcl] -run [file dirname $spec] -cells [file dirname $spec] \
+        -pending [file join $here .. signoff pending] -datasheet $path -name test
 } -returnCodes error -match glob -result {*no characteristics markers*}
 
 file delete -force [file join [temporaryDirectory] datasheet_run] [file join [temporaryDirectory] plain.rst]
