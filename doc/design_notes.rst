@@ -171,6 +171,28 @@ Found with the seq_smoke bench.
    wake after power-up is delayed by those 5.12 us, so the link bench's
    light now starts at 5.5 us, after the blank.
 
+4.3 Reset test passed a missing reset
+   With the clock running while rst_n was still unknown, every flop took
+   its else branch and became known before the reset, so a copy of the
+   sequencer with light's reset removed gave no unknown output. The reset
+   test now holds the clock unknown until the reset too, and that copy
+   gives 10 unknown outputs.
+
+4.4 Reset test never reset in ACTIVE
+   The random stimulus reached every state but no reset landed in ACTIVE.
+   The resets are now placed in each state, and three of them last 1 ns.
+
+4.5 Logic cases too slow with the model
+   The receiver's model runs on its own step whatever rx_en does, so the
+   logic cases with it built in would take about an hour. The data checks
+   are built and run on their own (``RECEIVER_MODEL``), and ``seq_sim``
+   takes about 50 s.
+
+4.6 Icarus limits in the testbench
+   Icarus returned empty strings from a conditional operator on strings
+   and does not take ``ref`` task arguments. The testbench uses if-else
+   and an enumerated selector instead.
+
 5. Testbenches
 --------------
 
@@ -359,3 +381,99 @@ receiver's benches on the extracted TIA.
    Magic exits 0 when a script stops on an error, so the make rule found
    the previous GDS and went on. The rule removes the GDS and the folded
    netlist before it runs Magic.
+
+9. Real-number model
+--------------------
+
+Figures come from ``signoff sim signoff/lomfiberfrontend.toml model``,
+with the TIA and the post-amplifier cell extracted. The model steps every
+200 ps. The TIA is a second-order section a range, fitted in Zt, f0 and Q
+to the whole receiver's AC from 10 MHz to 1.5 times its bandwidth, each
+post-amplifier cell is a tanh limit behind one pole, and the offset loop is
+an integrator behind its sense filter, clamped at the full scale of Ms and
+Mr in each range. The input-referred noise is fitted as a + b f^2 to the
+``.noise`` analysis.
+
+9.1 Model output stuck at zero
+   An ``always @(param)`` block does not run at time zero for variables
+   initialised in their declaration, so the coefficients and the noise
+   state stayed at zero. They are now computed on the first step.
+
+9.2 Model far too slow
+   A 64-bit random generator in a function, an automatic task a step and
+   21 file writes a bit made one step cost 73 us at a 10 ps step. The model
+   now draws one ``$dist_normal`` sample a step, computes its coefficients
+   once, writes once a bit and steps every 200 ps, which costs about
+   0.9 ms a bit for the clean and noisy pair.
+
+9.3 Noise fit 14 % high
+   The input-referred density rises about as f^1.8, not f^2, and an
+   unweighted fit read 274 nA against 241 nA from the transistors. The fit
+   is now weighted by the receiver's gain squared and uses the model's own
+   discrete noise shape, and reads 238.6 nA against 239.6 nA at tt.
+
+9.4 Sensitivity read optimistic
+   At 2.4 uApp the cells limit, which compressed the model's output noise
+   to 156 mV against 187 mV from the transistors. The bit records now run
+   at 0.6 uApp, where the cells are linear, and the error rate is scaled
+   from there. The model's noise then agrees within 3 %.
+
+9.5 Extracted TIA reported as schematic
+   The netlist carries a line naming the TIA as the project's extraction
+   and a plain one, and the plain one overwrote the first in the source
+   printed with each parameter. The extraction's line now wins.
+
+9.6 Sweep above the model's Nyquist frequency
+   At a 200 ps step the bandwidth sweep ran to 3 GHz, past 2.5 GHz. It now
+   stops at 0.4 over the step.
+
+9.7 Sensitivity short of its stretch target
+   The sensitivity is -17.6 to -20.6 dBm over the corners against the
+   stretch target of -21.6 dBm. The input-referred density rises about as
+   f^2 above 50 MHz, and the output noise runs out to the chain's 410 to
+   480 MHz bandwidth, so the noise at the decision refers back to about
+   530 nA at tt against 240 nA over 1 kHz to 250 MHz. The target needs
+   about 295 nA at the decision. An estimate from the fitted density gives
+   about 370 nA with one extra pole at 200 MHz after the TIA and about
+   300 nA with two, which still misses at ff_hot and costs eye width at
+   ss_cold, so no band limit was added. The target needs a quieter TIA
+   input (lower voltage noise against the 4 pF photodiode), which the
+   TIA's current already over budget does not allow. The row is a stretch
+   row and stays in ``signoff/pending``.
+
+10. Sequencer flow
+------------------
+
+Figures come from ``signoff sim signoff/lomfiberfrontend.toml seq_flow``,
+the stock flow on sky130hd at 25 MHz with the routed layout timed at each
+corner on its own.
+
+10.1 No delay target for synthesis
+   The flow reads the clock period out of the SDC with a pattern and took
+   the literal variable name, so ABC got no target.
+   ``ABC_CLOCK_PERIOD_IN_PS`` is set in ``config.mk``.
+
+10.2 A clean design stopped as untimed
+   ``check_setup`` returns 1 when the design is clean, not a count of
+   errors, so the first timing script stopped on a clean block. The test
+   is inverted.
+
+10.3 Asynchronous inputs untimed
+   With only a maximum delay on light_raw and low_range, OpenSTA reported
+   missing input delays and two unconstrained endpoints at the
+   synchronisers' first flops. A 0 ns input delay anchors the paths, the
+   maximum delay of 10 ns stands for the setup check, and the hold check
+   is dropped.
+
+10.4 Files written outside build/
+   OpenROAD's GUI library, KLayout and Yosys's Liberty cache wrote into
+   ``/tmp``, ``$HOME`` and ``TMPDIR``. All three point under
+   ``build/seq_flow``.
+
+10.5 Slow corner
+   At 1.60 V the kit's cells are slower cold than hot, so the slow corner
+   is ss at -40 C (9.26 ns of setup slack against 9.37 ns at 100 C), and
+   the fast one ff at -40 C and 1.95 V (0.145 ns of hold slack against
+   0.162 ns at 100 C). The kit has no 1.98 V view, and the 0.1 ns hold
+   margin covers the difference.
+
