@@ -67,7 +67,7 @@ the ports below.
 Port           Direction  Function
 =============  =========  ===========================================================
 clk            input      25 MHz clock
-rst_n          input      asynchronous reset, active low, to SLEEP past every blank
+rst_n          input      asynchronous reset, active low, to SLEEP
 light_raw      input      from the light detector, synchronised by two flops
 low_range      input      range select, synchronised by two flops
 rx_en          output     to the analog enable
@@ -166,6 +166,7 @@ SETTLE                                          256     10.24 us
 light_raw low before ACTIVE is left             8       0.32 us
 light_raw ignored after ACTIVE is entered       64      2.56 us
 light_raw ignored after SLEEP is entered        256     10.24 us
+light_raw ignored after a reset                 128     5.12 us
 ==============================================  ======  =======
 
 Both inputs pass a two-flop synchroniser first. At the end of SETTLE,
@@ -174,7 +175,10 @@ change of low_range in SETTLE or ACTIVE starts SETTLE again, so ``light``
 falls while the offset loop takes up the new full scale. Blanking follows
 every state change because the change itself disturbs the detector:
 entering SETTLE pulls charge from ``pd_bias``, and entering SLEEP lifts the
-cathode so the detector reports light for about 3 us.
+cathode so the detector reports light for about 3 us. A reset drops
+rx_en and disturbs the detector in the same way, so light_raw is ignored
+for 128 clocks after it, and the first wake after power-up comes at the
+earliest 136 clocks (5.44 us) after the reset is released.
 
 The wake-up below is the link bench at tt: dark, then light at 2 uA average
 from 5.5 us. light_raw rises, drops while SETTLE is entered, and the receiver

@@ -23,6 +23,12 @@ module sequencer #(
     // Sizes
     // ========================================================================
 
+    // The reset's blank is counted inside the sleep blank, so it can be no
+    // longer.
+    if (RESET_BLANK_CYCLES < 0 || RESET_BLANK_CYCLES > SLEEP_BLANK_CYCLES) begin : reset_blank_check
+        $error("RESET_BLANK_CYCLES must lie between 0 and SLEEP_BLANK_CYCLES");
+    end
+
     localparam int BLANK_MAX      = (SLEEP_BLANK_CYCLES > BLANK_CYCLES) ? SLEEP_BLANK_CYCLES : BLANK_CYCLES;
     localparam int TIMER_MAX      = (SETTLE_CYCLES > BLANK_MAX) ? SETTLE_CYCLES : BLANK_MAX;
     localparam int TIMER_WIDTH    = $clog2(TIMER_MAX + 1);

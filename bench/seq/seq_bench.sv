@@ -334,8 +334,9 @@ module seq_bench;
         end
     endtask
 
-    task automatic report_data(input string name, input bit sampled);
-        start_case(name, 1'b1);
+    // Called after start_case, which comes before prepare so that the
+    // case also fails on what prepare finds.
+    task automatic report_data(input bit sampled);
         expect_that(sampled, "light never rose, so no data was sampled");
         if (sampled)
             expect_that(data_best == PERIOD, $sformatf("%0d of %0d bits correct", data_best, PERIOD));
@@ -345,32 +346,44 @@ module seq_bench;
 
     task automatic case_data_wake(input string name, input logic range, input real level_a);
         bit sampled;
+        start_case(name, 1'b1);
         prepare(range, 1'b0);
         light_a = level_a;
         wait_level(LIGHT, 1'b1, 25.0);
         sampled = light === 1'b1;
         if (sampled) sample_data($realtime);
-        report_data(name, sampled);
+        report_data(sampled);
     endtask
 
     // Data at the weakest light of the low range, then after a change to
-    // the high range at the same light.
+    // the high range at the same light. The model carries no transient of
+    // the range change, so the second case checks the restart of SETTLE
+    // and the data after it, not the data during the change.
     task automatic case_data_range(input string low_name, input string change_name);
-        bit sampled;
+        bit      sampled;
+        realtime changed_t;
+        start_case(low_name, 1'b1);
         prepare(1'b1, 1'b0);
         light_a = RANGE_SHARED_A;
         wait_level(LIGHT, 1'b1, 25.0);
         sampled = light === 1'b1;
         if (sampled) sample_data($realtime);
-        report_data(low_name, sampled);
+        report_data(sampled);
 
+        start_case(change_name, 1'b1);
         repeat (2 * BLANK) @(negedge clk);
+        clear_events();
+        changed_t = $realtime;
         low_range = 1'b0;
         wait_level(LIGHT, 1'b0, 1.0);
         wait_level(LIGHT, 1'b1, 20.0);
+        expect_that(light_falls == 1 && light_rises == 1, "light did not fall and rise once each");
+        if (light_rises >= 1)
+            expect_that(edges_between(changed_t, light_rise_t) == SYNC + 1 + SETTLE,
+                        $sformatf("light rose %0d clocks after the change", edges_between(changed_t, light_rise_t)));
         sampled = light === 1'b1;
         if (sampled) sample_data($realtime);
-        report_data(change_name, sampled);
+        report_data(sampled);
     endtask
 
     // ------------------------------------------------------------------------
