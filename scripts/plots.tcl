@@ -177,6 +177,13 @@ proc plots::terminal {path {height 420}} {
     return "set terminal pngcairo size 720,$height font 'DejaVu Sans,10' noenhanced\nset output '$path'\nset grid lc rgb '#d0d0d0'\nset key box opaque"
 }
 
+# One PNG of the given curves over the given settings
+proc plots::draw {work out name settings lines} {
+    set png [file join $out plot_$name.png]
+    gnuplot $work $name "[terminal $png]\n$settings\nplot [join $lines {, }]"
+    check_size $png
+}
+
 # ============================================================================
 # Curves
 # ============================================================================
@@ -194,16 +201,13 @@ proc plots::transimpedance {run work out} {
             lappend lines "'$data' using 1:2 with lines lw 2 dt $dash lc rgb '[dict get $colours $corner]' title '$range range, $corner'"
         }
     }
-    set png [file join $out plot_zt.png]
-    gnuplot $work zt "[terminal $png]
+    draw $work $out zt {
 set logscale x
 set format x '%.0s%c'
 set xlabel 'Frequency (Hz)'
 set ylabel 'Transimpedance (dBohm)'
-set xrange \[1e6:2e9\]
-set key bottom left
-plot [join $lines {, }]"
-    check_size $png
+set xrange [1e6:2e9]
+set key bottom left} $lines
 }
 
 proc plots::noise {run work out} {
@@ -218,16 +222,13 @@ proc plots::noise {run work out} {
         lappend lines "'$data' using 1:2 with lines lw 2 lc rgb '$colour' title '$corner, transistors'"
         lappend lines "'$data' using 1:3 with lines lw 1 dt 2 lc rgb '$colour' title '$corner, model fit'"
     }
-    set png [file join $out plot_noise.png]
-    gnuplot $work noise "[terminal $png]
+    draw $work $out noise {
 set logscale xy
 set format x '%.0s%c'
 set xlabel 'Frequency (Hz)'
 set ylabel 'Input-referred noise (pA/rtHz)'
-set xrange \[1e6:1e9\]
-set key top left
-plot [join $lines {, }]"
-    check_size $png
+set xrange [1e6:1e9]
+set key top left} $lines
 }
 
 proc plots::ber {run work out} {
@@ -240,15 +241,12 @@ proc plots::ber {run work out} {
         write_rows $data $rows
         lappend lines "'$data' using 1:2 with lines lw 2 lc rgb '[dict get $colours $corner]' title '$corner'"
     }
-    set png [file join $out plot_ber.png]
-    gnuplot $work ber "[terminal $png]
+    draw $work $out ber {
 set xlabel 'Average optical power (dBm), full extinction'
 set ylabel 'log10 BER'
-set yrange \[-16:0\]
+set yrange [-16:0]
 set arrow from graph 0, first -12 to graph 1, first -12 nohead dt 3 lc rgb '#606060'
-set key top right
-plot [join $lines {, }]"
-    check_size $png
+set key top right} $lines
 }
 
 proc plots::eye {run work out bench stimulus} {
