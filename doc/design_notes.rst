@@ -428,7 +428,7 @@ Mr in each range. The input-referred noise is fitted as a + b f^2 to the
    stops at 0.4 over the step.
 
 9.7 Sensitivity short of its stretch target
-   The sensitivity is -17.6 to -20.6 dBm over the corners against the
+   The sensitivity is -17.5 to -20.6 dBm over the corners against the
    stretch target of -21.6 dBm. The input-referred density rises about as
    f^2 above 50 MHz, and the output noise runs out to the chain's 410 to
    480 MHz bandwidth, so the noise at the decision refers back to about

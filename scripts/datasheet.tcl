@@ -58,7 +58,7 @@ namespace eval datasheet {
         {"Assert threshold"               "average photocurrent"              detect       "iph_ua_1.5"   assert_ua       max uA    %.3f schematic}
         {"Release threshold"              "average photocurrent"              detect       "iph_ua_1.5"   release_ua      min uA    %.3f schematic}
         {"Wake-up"}
-        {"light_raw after light"          "1.5 uA average, high range"        link         ""             t_light_raw_us  max us    %.2f core}
+        {"light_raw after light"          "2 uA average, high range"          link         ""             t_light_raw_us  max us    %.2f core}
         {"rx_en after light"              "as above"                          link         ""             t_rx_en_us      max us    %.2f core}
         {"light after light"              "as above"                          link         ""             t_light_us      max us    %.2f core}
         {"Bits received after light"      "one PRBS7 period"                  link         ""             bits_correct    min bits  %.0f core}
