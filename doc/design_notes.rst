@@ -183,10 +183,10 @@ Found with the seq_smoke bench.
    The resets are now placed in each state, and three of them last 1 ns.
 
 4.5 Logic cases too slow with the model
-   The receiver's model runs on its own step whatever rx_en does, so the
-   logic cases with it built in would take about an hour. The data checks
-   are built and run on their own (``RECEIVER_MODEL``), and ``seq_sim``
-   takes about 50 s.
+   The receiver's model runs on its own step whatever rx_en does, and with
+   the short step of its first version the logic cases with it built in
+   would have taken about an hour. The data checks are built and run on
+   their own (``RECEIVER_MODEL``), and ``seq_sim`` takes about 50 s.
 
 4.6 Icarus limits in the testbench
    Icarus returned empty strings from a conditional operator on strings

@@ -80,8 +80,9 @@ module seq_bench;
         .light_raw  (detector_raw)
     );
 
-    // The model steps every 10 ps, which would make the logic run take an
-    // hour, so it is built only into the data run (RECEIVER_MODEL).
+    // The model steps on its own clock whatever rx_en does, which would
+    // make the long logic run many times slower, so it is built only into
+    // the data run (RECEIVER_MODEL).
 `ifdef RECEIVER_MODEL
     receiver_model receiver (
         .iph_a     (iph_a),
