@@ -44,8 +44,8 @@ loop and light detector are still schematics with estimated wire loads,
 which is why signoff words each status as met on the schematic. The model,
 sequencer and flow rows come from the project's own commands (the model
 bench fits its parameters at each corner on the same netlists). The run
-was made on a clean clone of commit a193665 by `.ci/run`, which ended
-SIGNOFF PASS for every configuration in 19 minutes 49 seconds on 8 cores.
+was made on a clean clone of commit fef90dd by `.ci/run`, which ended
+SIGNOFF PASS for every configuration in 22 minutes 29 seconds on 8 cores.
 The stretch row of the sensitivity is printed unmet and stays in
 `signoff/pending` (design notes, section 9.7).
 
@@ -85,7 +85,7 @@ The stretch row of the sensitivity is printed unmet and stays in
 | The receiver wakes exactly once on light in the link bench | link.rx_en_rises | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | No wake-up in the 20 us of darkness after the checked period | link.dark_wakeups | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Offset loop settles within SETTLE (256 clocks at 25 MHz) from sleep with C_int at either rail, and across light steps in each range | settle.settle_us | at most 10.24 | 5.5746 | us | ss_cold low=1 x_start=0 | 2.2914 | 5.5746 | met on the schematic |
-| Offset loop settles within SETTLE after low_range changes at 10 uA average light, high to low and low to high | settle.settle_us | at most 10.24 | 3.4124 | us | ss_cold change=1 low=0 | 1.7972 | 3.4124 | met on the schematic |
+| Offset loop settles within SETTLE after low_range changes at 10 uA average light, high to low and low to high | settle.settle_us | at most 10.24 | 3.4125 | us | ss_cold change=1 low=0 | 1.7972 | 3.4125 | met on the schematic |
 | Input-referred noise, 1 kHz to 250 MHz, high range (.noise estimate), at the lowest supply | noise.in_rms_na | at most 250 | 236.86 | nA | ff_hot vdd=1.62 | 207.18 | 236.86 | met on the schematic |
 | Residual differential output offset, closed loop, no trim, mean and 3 sigma, at the extreme corners | offset.vos_mv | at least -15, at most 15 | -9.1627 | mV | ff_hot, 3sigma of 30 samples | -9.1627 | 6.7097 | met on the schematic |
 | Light detector asserts at the weakest average light of each range, over mismatch, at the extreme corners | detect.light_raw | at least 1 | 1 |  | ss_cold iph_ua=1.5 sample 1 | 1 | 1 | met on the schematic |
