@@ -7,6 +7,7 @@
 # `signoff run`.
 
 source [file join [file dirname [info script]] options.tcl]
+source [file join [file dirname [info script]] values.tcl]
 
 namespace eval datasheet {
     variable corners {tt ss_cold ff_hot}
@@ -126,18 +127,10 @@ proc datasheet::value {spec bench corner suffix figure reduce} {
 proc datasheet::rows {spec names} {
     variable corners
     set path [file join $spec values.csv]
-    if {![file readable $path]} {
-        error "values file $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
     set values {}
-    foreach line [lrange $lines 1 end] {
-        if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]*),} $line -> name where value]} {
-            error "values file $path: cannot read '$line'"
-        }
-        set corner [lindex [split [string trim $where \"] " ,"] 0]
+    foreach entry [values::read $path] {
+        lassign $entry name where value
+        set corner [lindex [split $where " ,"] 0]
         if {$name in $names && $corner in $corners} {
             if {![string is double -strict $value]} {
                 error "values file $path gives '$value' for $name"

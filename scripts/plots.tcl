@@ -8,6 +8,7 @@
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] prbs.tcl]
 source [file join [file dirname [info script]] options.tcl]
+source [file join [file dirname [info script]] values.tcl]
 
 namespace eval plots {
     variable corners   {tt ss_cold ff_hot}
@@ -57,15 +58,9 @@ proc plots::table {path count} {
 # corners (no parameter or sample in the place column)
 proc plots::worst {csv row} {
     variable corners
-    if {![file readable $csv]} {
-        error "values file $csv is missing"
-    }
-    set channel [open $csv r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
     set best ""
-    foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] name where value
+    foreach entry [values::read $csv] {
+        lassign $entry name where value
         if {$name ne $row || $where ni $corners} {
             continue
         }
