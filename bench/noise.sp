@@ -20,9 +20,25 @@ vrx     rx_en 0 {vdd}
 xfix    vdd light probe low_range rx_en outp outn light_raw fixture ipp={2 * iavg}
 
 .control
+
+* ============================================================================
+* Decade sweep, then the top of the band
+* ============================================================================
+* A decade sweep stops at the last grid point below its stop frequency
+* (223.87 MHz here), so a linear sweep from that point to exactly 250 MHz
+* adds the rest, where the density is highest.
+
 noise v(outp, outn) vprobe dec 20 1k 250meg 0
 setplot noise2
-let in_rms_na = inoise_total * 1e9
-print in_rms_na
+let decade_total = inoise_total
+setplot noise1
+let decade_end = frequency[length(frequency) - 1]
+let band_end = 250e6
+noise v(outp, outn) vprobe lin 41 $&decade_end $&band_end 0
+setplot noise4
+let f_start_hz = noise1.frequency[0]
+let f_end_mhz = noise3.frequency[length(noise3.frequency) - 1] / 1e6
+let in_rms_na = sqrt(noise2.decade_total^2 + inoise_total^2) * 1e9
+print f_start_hz f_end_mhz in_rms_na
 .endc
 .end
