@@ -5,7 +5,7 @@
 CONFIG   := signoff/lomfiberfrontend.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES    ?= $(shell nproc)
-STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc
+STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc bench/stim/stim_reset.inc
 PRBS     := tclsh scripts/prbs7_pwl.tcl
 comma    := ,
 
@@ -90,6 +90,9 @@ bench/stim/stim_eye.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
 
 bench/stim/stim_link.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
 	$(PRBS) -name stim_link -start 5.5e-6 -bits 4000 > $@
+
+bench/stim/stim_reset.inc: scripts/prbs7_pwl.tcl scripts/prbs.tcl Makefile
+	$(PRBS) -name stim_reset -start 5.5e-6 -bits 625 > $@
 
 # ============================================================================
 # Main job and tests

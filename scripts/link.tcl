@@ -47,6 +47,25 @@ proc link::bits_correct {times values start ui valid period max_delay} {
     return $best
 }
 
+# State at a reset in the dark: whether rx_en was high just before it, and
+# how long light_raw stayed high after it (0 where it never did)
+proc link::after_reset {times light_raw rx_en reset half} {
+    set awake [expr {[wave::at $times $rx_en $reset] > $half}]
+    set last_high ""
+    foreach time $times value $light_raw {
+        if {$time >= $reset && $value > $half} {
+            set last_high $time
+        }
+    }
+    if {$last_high eq ""} {
+        return [list $awake 0.0]
+    }
+    if {$last_high == [lindex $times end]} {
+        error "light_raw is still high at the end of the record"
+    }
+    return [list $awake [expr {($last_high - $reset) * 1e6}]]
+}
+
 proc link::main {arguments} {
     set path [lindex $arguments 0]
     set options [options::parse {-stimulus "" -vdd "" -period 127 -max_delay 3} \
@@ -82,6 +101,18 @@ proc link::main {arguments} {
     }
     puts "rx_en_rises = [llength $edges(rx_en)]"
     puts "dark_wakeups = $wakeups"
+
+    # A record with rst_n also reports its last reset, from the fall of rst_n.
+    if {[dict exists $table rst_n]} {
+        set falls [wave::rises $times [lmap value [wave::column $table rst_n] {expr {-$value}}] [expr {-$half}]]
+        if {[llength $falls] == 0} {
+            error "rst_n never falls in $path"
+        }
+        lassign [after_reset $times [wave::column $table light_raw] [wave::column $table rx_en] \
+                     [lindex $falls end] $half] awake high_us
+        puts "awake_at_reset = $awake"
+        puts [format "t_light_raw_reset_us = %.4f" $high_us]
+    }
 
     set valid [first_after $edges(light) $start]
     if {$valid eq "" || $valid >= $light_off} {

@@ -158,6 +158,72 @@ test link-no-column {a record without the logic columns fails} -body {
     exec tclsh $script $record -stimulus $stimulus -vdd 1.8
 } -returnCodes error -match glob -result {*no column light_raw*}
 
+# reset in the dark
+# Light from start for 600 bits wakes the receiver at start + 1 us; a reset
+# at reset_at drops rx_en, and light_raw rises again 20 ns after it for the
+# given time.
+proc reset_record {reset_at high_for {rx_en_points ""} {rst_points ""}} {
+    global ui start vdd bits record
+    set light_off [expr {$start + 600 * $ui}]
+    if {$rx_en_points eq ""} {
+        set rx_en_points [synth::step $vdd [expr {$start + 1e-6}] [expr {$reset_at + 5e-9}]]
+    }
+    if {$rst_points eq ""} {
+        set rst_points [list {0.0 0.0} {0.2e-6 0.0} [list 0.2001e-6 $vdd] [list $reset_at $vdd] \
+                            [list [expr {$reset_at + 1e-9}] 0.0] [list [expr {$reset_at + 100e-9}] 0.0] \
+                            [list [expr {$reset_at + 101e-9}] $vdd] [list [expr {$reset_at + 10e-6}] $vdd]]
+    }
+    set edges [list [expr {$start + 0.5e-6}] [expr {$light_off + 0.2e-6}]]
+    if {$high_for > 0} {
+        lappend edges [expr {$reset_at + 20e-9}] [expr {min($reset_at + 20e-9 + $high_for, 1.0)}]
+    }
+    set light_raw [list {0.0 0.0}]
+    foreach {rise fall} $edges {
+        lappend light_raw [list $rise 0.0] [list [expr {$rise + 1e-10}] $vdd] [list $fall $vdd]
+        if {$fall < 1.0} {
+            lappend light_raw [list [expr {$fall + 1e-10}] 0.0]
+        }
+    }
+    if {[lindex $light_raw end 0] < 1.0} {
+        lappend light_raw {1.0 0.0}
+    }
+    synth::write $record [list vdiff [synth::nrz $bits $start $ui 0.3 2e-9 0.5e-9] \
+                              light_raw $light_raw rx_en $rx_en_points \
+                              light [synth::step $vdd 0.9 1.0] rst_n $rst_points]
+    return [exec tclsh $::script $record -stimulus $::stimulus -vdd $vdd]
+}
+
+test link-reset-awake {a reset while rx_en is high, light_raw high 2.5 us after it} -body {
+    set text [reset_record 5e-6 2.5e-6]
+    list [figure $text awake_at_reset] [format %.2f [figure $text t_light_raw_reset_us]]
+} -result {1 2.52}
+
+test link-reset-quiet {light_raw that stays low after the reset reads 0} -body {
+    set text [reset_record 5e-6 0]
+    list [figure $text awake_at_reset] [figure $text t_light_raw_reset_us]
+} -result {1 0.0000}
+
+test link-reset-asleep {a reset while rx_en is low is not awake} -body {
+    set rx_en_points [synth::step $vdd [expr {$start + 1e-6}] 4e-6]
+    figure [reset_record 5e-6 1e-6 $rx_en_points] awake_at_reset
+} -result 0
+
+test link-reset-last {of two resets the later one is reported} -body {
+    set rst_points [list {0.0 0.0} {0.2e-6 0.0} [list 0.2001e-6 $vdd] {3e-6 1.8} {3.001e-6 0.0} \
+                        {3.1e-6 0.0} [list 3.101e-6 $vdd] [list 5e-6 $vdd] {5.001e-6 0.0} {5.1e-6 0.0} \
+                        [list 5.101e-6 $vdd] [list 15e-6 $vdd]]
+    format %.2f [figure [reset_record 5e-6 1e-6 "" $rst_points] t_light_raw_reset_us]
+} -result 1.02
+
+test link-reset-none {an rst_n column that never falls fails} -body {
+    set rst_points [list {0.0 0.0} {0.2e-6 0.0} [list 0.2001e-6 $vdd] [list 15e-6 $vdd]]
+    reset_record 5e-6 1e-6 "" $rst_points
+} -returnCodes error -match glob -result {*rst_n never falls*}
+
+test link-reset-high-at-end {light_raw still high at the end of the record fails} -body {
+    reset_record 5e-6 2.0
+} -returnCodes error -match glob -result {*still high at the end*}
+
 removeFile link_record.txt
 removeFile link_stimulus.inc
 removeFile late_stimulus.inc
