@@ -174,7 +174,7 @@ link-sweep: build
 
 CROSSINGS        := crossings/lomfiberfrontend.toml
 CROSSING_CORNERS := ss_cold_typ_rc,ss_cold_hv,ff_hot_lv,ss_cold_low_rc,ff_hot_high_rc
-CROSSING_BENCHES := tia_block tia_ac tia_loop noise postamp_cell offset_block offset dc_loop settle detect startup
+CROSSING_BENCHES := tia_block tia_ac tia_loop noise decision postamp_cell offset_block offset dc_loop settle detect startup
 
 crossings: build
 	$(call recorded_run,$(CROSSINGS),$(CROSSING_BENCHES),--corner $(CROSSING_CORNERS) --samples 0,doc/runs/crossings.txt)
