@@ -33,12 +33,18 @@ namespace eval datasheet {
         {"-3 dB bandwidth, low range"     "4 pF photodiode"                   tia_ac       ""             bw_low_mhz      min MHz   %.0f core}
         {"Input-referred noise"           "1 kHz to 250 MHz, high range"      noise        ""             in_rms_na       max nA    %.1f core}
         {"Input-referred noise"           "as above, 1.62 V"                  noise        "vdd_1.62"     in_rms_na       max nA    %.1f core}
+        {"Chain bandwidth, high range"    "TIA and post-amplifier, 2 uA"      decision     ""             bw_high_mhz     min MHz   %.0f core}
+        {"Chain bandwidth, low range"     "TIA and post-amplifier, 10 uA"     decision     ""             bw_low_mhz      min MHz   %.0f core}
+        {"Noise at the decision"          "high range, 2 uA, to 10 GHz"       decision     ""             noise_high_na   max nA    %.0f core}
+        {"Noise at the decision"          "low range, 10 uA, to 10 GHz"       decision     ""             noise_low_na    max nA    %.0f core}
         {"TIA loop phase margin"          "high range"                        tia_loop     ""             pm_high_deg     min deg   %.1f core}
         {"TIA loop phase margin"          "low range"                         tia_loop     ""             pm_low_deg      min deg   %.1f core}
         {"Post-amplifier cell gain"       "lowest of three, loaded"           postamp_cell ""             gain_db         min dB    %.2f cell}
         {"Post-amplifier cell gain"       "as above, 1.62 V"                  postamp_cell "vdd_1.62"     gain_db         min dB    %.2f cell}
         {"Eye height, high range"         "4 uApp PRBS7, 250 Mb/s"            eye_high     ""             height_mv       min mV    %.0f core}
         {"Eye width, high range"          "4 uApp PRBS7, 250 Mb/s"            eye_high     ""             width_ui        min UI    %.2f core}
+        {"Eye height, high range"         "40 uApp PRBS7, 250 Mb/s"           eye_top      ""             height_mv       min mV    %.0f core}
+        {"Eye width, high range"          "40 uApp PRBS7, 250 Mb/s"           eye_top      ""             width_ui        min UI    %.2f core}
         {"Eye height, low range"          "100 uApp PRBS7, 250 Mb/s"          eye_low      ""             height_mv       min mV    %.0f core}
         {"Eye width, low range"           "100 uApp PRBS7, 250 Mb/s"          eye_low      ""             width_ui        min UI    %.2f core}
         {"Residual output offset"         "nominal devices, dark"             offset       ""             vos_mv          max mV    %.2f core}
@@ -63,6 +69,8 @@ namespace eval datasheet {
         {"rx_en after light"              "as above"                          link         ""             t_rx_en_us      max us    %.2f core}
         {"light after light"              "as above"                          link         ""             t_light_us      max us    %.2f core}
         {"Bits received after light"      "one PRBS7 period"                  link         ""             bits_correct    min bits  %.0f core}
+        {"light_raw after a reset"        "awake in the dark, blank 5.12 us"  reset_dark   ""             t_light_raw_reset_us max us %.2f core}
+        {"Wake-ups after that reset"      "dark"                              reset_dark   ""             dark_wakeups    max -     %.0f core}
         {"Model"}
         {"TIA bandwidth, transistors"     "high range, the model bench's AC"  model        ""             bw_transistor_mhz min MHz %.0f core}
         {"TIA bandwidth, model"           "high range, sine sweep"            model        ""             bw_model_mhz    min MHz   %.0f model}
