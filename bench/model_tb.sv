@@ -168,8 +168,14 @@ module model_tb;
 
     initial begin
         string mode, path;
+        int    range_pin;
         if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("out=%s", path))
             $fatal(1, "model_tb: +mode and +out are required");
+        if ($value$plusargs("low_range=%d", range_pin)) begin
+            if (range_pin != 0 && range_pin != 1)
+                $fatal(1, "model_tb: +low_range takes 0 or 1, not %0d", range_pin);
+            low_range = range_pin[0];
+        end
         if (mode == "sweep")
             sweep(path);
         else if (mode == "eye")

@@ -388,11 +388,13 @@ receiver's benches on the extracted TIA.
 Figures come from ``signoff sim signoff/lomfiberfrontend.toml model``,
 with the TIA and the post-amplifier cell extracted. The model steps every
 200 ps. The TIA is a second-order section a range, fitted in Zt, f0 and Q
-to the whole receiver's AC from 10 MHz to 1.5 times its bandwidth, each
+to the whole receiver's AC from 10 MHz to its bandwidth, each
 post-amplifier cell is a tanh limit behind one pole, and the offset loop is
 an integrator behind its sense filter, clamped at the full scale of Ms and
 Mr in each range. The input-referred noise is fitted as a + b f^2 to the
-``.noise`` analysis.
+``.noise`` analysis. The bench also runs the decision bench's deck on the
+whole chain, which no fit reads, and compares the model's chain bandwidth
+and noise at the decision with it.
 
 9.1 Model output stuck at zero
    An ``always @(param)`` block does not run at time zero for variables
@@ -440,6 +442,43 @@ Mr in each range. The input-referred noise is fitted as a + b f^2 to the
    input (lower voltage noise against the 4 pF photodiode), which the
    TIA's current already over budget does not allow. The row is a stretch
    row and stays in ``signoff/pending``.
+
+9.8 Model chain wider than the transistors
+   The model's chain (TIA and three cells) read 408.7 MHz against
+   386.7 MHz from the whole chain on transistors at tt (5.7 %). A cell's
+   response in place falls more slowly than one pole above its -3 dB
+   point, so a pole read at that point made the cell too wide below it,
+   where the chain's band lies, and the TIA's fit up to 1.5 times its
+   bandwidth overstated its peaking. Each cell's pole is now fitted by
+   least squares up to its own -3 dB point and the TIA up to its
+   bandwidth. The chain then reads 4.1 % wide at tt and ss_cold and 3.5 %
+   at ff_hot, the TIA's own bandwidth 0.8 to 2.8 %, and the noise at the
+   decision 0.03 to 5.1 % off. Most of the remaining chain error is the
+   200 ps step, since the same parameters give 391 MHz in closed form.
+
+9.9 Model against a band-limited chain
+   The chain is to be shaped to about 175 MHz by an added pole a cell, so
+   the model was run at tt on two copies of the receiver that were not
+   committed, each with ideal capacitors in the post-amplifier: 450 fF on
+   every cell output (172.7 MHz, 252 nA at the decision on transistors),
+   and 600 ohm with 150 fF ahead of every cell input (169.8 MHz, 235 nA).
+   With the fit of 9.8 the model's chain was 1.8 % and 0.2 % off and its
+   noise at the decision 3.5 % low in both. With the earlier fit the
+   first copy read 6.8 %. One pole a cell follows both shapes, because a
+   cell's own pole and its filter fit one pole up to the cell's -3 dB
+   point within a few percent, so the model keeps its structure.
+
+9.10 Low range short of 10 uA
+   The low range needs 16.8 uA at tt, 13.6 uA at ss_cold and 20.8 uA at
+   ff_hot (PRBS15) against the 10 uA at which it must start, and its error
+   rate at 10 uA is 10^-6.1, 10^-7.9 and 10^-4.5. The noise at the
+   decision is 2.0, 1.6 and 2.5 uA in the model (2.08, 1.78 and 2.52 uA on
+   transistors), from a chain of 186 to 384 MHz. The band-limited copies
+   of 9.9 still need 11.8 and 12.2 uA at tt, with 1.2 uA of noise and an
+   opening of about 62 % of the swing against 82 % in the high range, so
+   the band shaping alone does not reach the row. The high range needs
+   4.2, 2.6 and 5.4 uA, with an error rate at 2.07 uA of 10^-4.2, 10^-8.9
+   and 10^-2.8.
 
 10. Sequencer flow
 ------------------

@@ -67,9 +67,18 @@ namespace eval datasheet {
         {"TIA bandwidth, transistors"     "high range, the model bench's AC"  model        ""             bw_transistor_mhz min MHz %.0f core}
         {"TIA bandwidth, model"           "high range, sine sweep"            model        ""             bw_model_mhz    min MHz   %.0f model}
         {"Model bandwidth error"          "against the transistors"           model        ""             bw_error_pct    max %     %.1f model}
+        {"Chain bandwidth, transistors"   "high range, 2 uA, whole-chain AC"  model        ""             chain_bw_transistor_mhz min MHz %.0f core}
+        {"Chain bandwidth, model"         "high range, sine sweep"            model        ""             chain_bw_model_mhz min MHz %.0f model}
+        {"Model chain bandwidth error"    "against the transistors"           model        ""             chain_bw_error_pct max %  %.1f model}
+        {"Noise at the decision, transistors" "high range, 2 uA, referred by the chain at 10 MHz" model "" decision_noise_transistor_na max nA %.0f core}
+        {"Noise at the decision, model"   "as above, sigma of a PRBS record"  model        ""             decision_noise_model_na max nA %.0f model}
+        {"Model noise error"              "against the transistors"           model        ""             decision_noise_error_pct max % %.1f model}
         {"Model eye height"               "4 uApp PRBS7, no noise"            model        ""             eye_height_mv   min mV    %.0f model}
         {"Model eye width"                "4 uApp PRBS7, no noise"            model        ""             eye_width_ui    min UI    %.2f model}
-        {"Sensitivity"                    "BER 1e-12, full extinction, PRBS7 and PRBS15" model "" sensitivity_dbm max dBm %.1f model}
+        {"Sensitivity, high range"        "BER 1e-12, full extinction, PRBS7 and PRBS15" model "" sensitivity_dbm max dBm %.1f model}
+        {"Sensitivity, low range"         "BER 1e-12, full extinction, PRBS15, average photocurrent" model "" sensitivity_low_ua max uA %.1f model}
+        {"Bit error rate, high range"     "2.07 uA average (-21.6 dBm), log10" model      ""             ber_high_log10  max -     %.1f model}
+        {"Bit error rate, low range"      "10 uA average, log10"              model        ""             ber_low_log10   max -     %.1f model}
         {"Sequencer"}
         {"Testbench failures"             "around the model"                  seq_sim      ""             failures        max -     %.0f rtl}
         {"Unknown outputs after reset"    ""                                  seq_sim      ""             unknown_outputs max -     %.0f rtl}

@@ -161,6 +161,44 @@ proc fit::second_order {freqs mags gain start stop} {
     return [list $best_f0 $best_q]
 }
 
+# Pole frequency of a one-pole response with the given low-frequency gain,
+# by least squares in dB over the points from start to stop, on a grid
+# refined three times around its best point
+proc fit::one_pole {freqs mags gain start stop} {
+    set points {}
+    foreach f $freqs mag $mags {
+        if {$f >= $start && $f <= $stop} {
+            if {$mag <= 0} {
+                error "magnitude $mag at $f Hz is not positive"
+            }
+            lappend points $f [expr {20 * log10($mag / $gain)}]
+        }
+    }
+    if {[llength $points] < 8} {
+        error "too few points between $start and $stop Hz for a one-pole fit"
+    }
+    set low [expr {$start}]
+    set high [expr {20.0 * $stop}]
+    for {set round 0} {$round < 4} {incr round} {
+        set best Inf
+        for {set i 0} {$i <= 80} {incr i} {
+            set pole [expr {$low * pow($high / $low, $i / 80.0)}]
+            set error 0.0
+            foreach {f db} $points {
+                set error [expr {$error + (-10 * log10(1.0 + ($f / $pole) ** 2) - $db) ** 2}]
+            }
+            if {$error < $best} {
+                set best $error
+                set best_pole $pole
+            }
+        }
+        set span [expr {pow($high / $low, 2.0 / 80.0)}]
+        set low [expr {$best_pole / $span}]
+        set high [expr {$best_pole * $span}]
+    }
+    return $best_pole
+}
+
 # Unity-gain frequency of a loop gain and its phase margin
 proc fit::phase_margin {freqs mags phases} {
     set previous_f ""

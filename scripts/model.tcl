@@ -15,6 +15,9 @@ namespace eval model {
     variable ipp_ber      0.6e-6
     variable ipp_eye      4e-6
     variable seed         1
+    # lower end of each range, average photocurrent
+    variable lowest_high  2.07e-6
+    variable lowest_low   10e-6
     variable sources      {}
 }
 
@@ -283,6 +286,37 @@ echo \"limit3 = \$&limit3\"
 .end"
 }
 
+# The decision bench's own deck, run here so that the two agree: its title
+# and includes give way to the corner's header, netlist and the project's
+# levels above the cells, and its vdd line goes, because the header sets
+# vdd at the corner. No fit reads this run.
+proc model::decision_deck {path includes} {
+    if {![file readable $path]} {
+        error "deck $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set required {
+        {^\s*\.control\s*$} "control block"
+        {^\s*noise\s}        "noise analysis"
+        {^\s*\.end\s*$}     ".end line"
+    }
+    foreach {pattern what} $required {
+        if {![regexp -line -nocase $pattern $text]} {
+            error "deck $path holds no $what"
+        }
+    }
+    set kept {}
+    foreach line [lrange [split $text "\n"] 1 end] {
+        if {[regexp -nocase {^\s*\.include\s} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    return "model_decision : whole chain, as the decision bench runs it\n$includes\n[join $kept "\n"]"
+}
+
 # ============================================================================
 # Fits
 # ============================================================================
@@ -304,19 +338,23 @@ proc model::fit_receiver {} {
 
         set zt0 [fit::at $freqs $zt 10e6]
         set bandwidth [fit::bandwidth $freqs $zt 10e6]
-        lassign [fit::second_order $freqs $zt $zt0 10e6 [expr {1.5 * $bandwidth}]] f0 q
+        lassign [fit::second_order $freqs $zt $zt0 10e6 $bandwidth] f0 q
         param zt_$range $zt0 ohm $source
         param f0_$range $f0 Hz $source
         param q_$range $q {} $source
         set fitted($range) [list $freqs $zt [fit::column $table zt_phase_deg]]
         set transistor_bw($range) $bandwidth
 
-        # cells in place, from the high range, where they are small-signal
+        # Cells in place, from the high range, where they are small-signal.
+        # Each cell's response flattens above its -3 dB point, so its pole is
+        # fitted up to that point, where the chain's band lies.
         if {$range eq "high"} {
             foreach cell {1 2 3} {
                 set gains [fit::column $table cell$cell]
-                param cell${cell}_gain [fit::at $freqs $gains 10e6] V/V $source
-                param cell${cell}_pole [fit::bandwidth $freqs $gains 10e6 first] Hz $source
+                set gain [fit::at $freqs $gains 10e6]
+                set corner [fit::bandwidth $freqs $gains 10e6 first]
+                param cell${cell}_gain $gain V/V $source
+                param cell${cell}_pole [fit::one_pole $freqs $gains $gain 10e6 $corner] Hz $source
             }
         }
 
@@ -463,40 +501,110 @@ proc model::measure_eye {} {
     puts [format "eye_height_mv = %.2f" [expr {$height * 1000.0}]]
 }
 
-proc model::bandwidth {} {
+# The model's own sine sweep in one range. Returns the TIA's and the
+# chain's -3 dB frequencies and the chain's gain at 10 MHz.
+proc model::bandwidth {range} {
     variable step
-    set path [file join [env SIGNOFF_DIR] sweep.txt]
-    run clean [list +mode=sweep +out=$path +start=10e6 +stop=[expr {0.4 / $step}] +points=61]
+    set path [file join [env SIGNOFF_DIR] sweep_$range.txt]
+    run clean [list +mode=sweep +out=$path +start=10e6 +stop=[expr {0.4 / $step}] +points=61 \
+                   +low_range=[expr {$range eq "low"}]]
     set table [fit::read_columns $path]
     set freqs [fit::column $table frequency_hz]
+    set chain [fit::column $table chain_ohm]
     return [list [fit::bandwidth $freqs [fit::column $table zt_ohm] 10e6] \
-                 [fit::bandwidth $freqs [fit::column $table chain_ohm] 10e6]]
+                 [fit::bandwidth $freqs $chain 10e6] [fit::at $freqs $chain 10e6]]
 }
 
-# Sensitivity from one record: the clean samples at the best phase against
-# the sigma of the model's own noise there. The record runs at 0.6 uApp,
-# where the cells are still linear, and the samples are scaled to other
-# levels from there. At the level of the limit the cells would compress the
-# samples more than the noise and read optimistic, while the sign at the
+# One record of the noisy model: the clean samples at the best phase
+# against the sigma of the model's own noise there. The record runs where
+# the cells are still linear (0.6 uApp in the high range, the same output
+# in the low range), and the samples are scaled to other levels from
+# there. At the level of the limit the cells would compress the samples
+# more than the noise and read optimistic, while the sign at the
 # decision, and so the error, follows the linear chain.
-proc model::sensitivity {order} {
-    variable ipp_ber
+proc model::record {range order ipp} {
     variable settle_bits
     variable record_bits
-    variable responsivity
-    set path [file join [env SIGNOFF_DIR] bits_prbs$order.txt]
-    run noisy [list +mode=bits +out=$path +order=$order +bits=$record_bits +settle=$settle_bits +ipp=$ipp_ber]
+    set name [expr {$range eq "high" ? "prbs$order" : "low"}]
+    set path [file join [env SIGNOFF_DIR] bits_${range}_prbs$order.txt]
+    run noisy [list +mode=bits +out=$path +order=$order +bits=$record_bits +settle=$settle_bits +ipp=$ipp \
+                   +low_range=[expr {$range eq "low"}]]
     set record [ber::read_record $path]
     set bits [dict get $record bits]
     lassign [ber::best_phase $bits [dict get $record clean]] phase lowest_one highest_zero
     set sigma [ber::sigma [lindex [dict get $record noise] $phase]]
     set distances [ber::histogram [ber::distances $bits [lindex [dict get $record clean] $phase]]]
-    set scale [ber::scale_at $distances $sigma -12]
-    set reference [ber::dbm $ipp_ber $responsivity]
-    puts [format "sigma_prbs%d_mv = %.4g" $order [expr {$sigma * 1e3}]]
-    puts [format "opening_prbs%d_mv = %.4g" $order [expr {1e3 * min($lowest_one, -$highest_zero)}]]
-    puts [format "sensitivity_prbs%d_dbm = %.4f" $order [expr {$reference + 10 * log10($scale)}]]
-    return [list $distances $sigma [expr {$reference + 10 * log10($scale)}]]
+    puts [format "sigma_%s_mv = %.4g" $name [expr {$sigma * 1e3}]]
+    puts [format "opening_%s_mv = %.4g" $name [expr {1e3 * min($lowest_one, -$highest_zero)}]]
+    return [dict create distances $distances sigma $sigma ipp $ipp order $order]
+}
+
+# Average photocurrent (A) and optical power (dBm) at which a record's
+# error rate falls to 1e-12
+proc model::sensitivity {record} {
+    variable responsivity
+    set scale [ber::scale_at [dict get $record distances] [dict get $record sigma] -12]
+    set ipp [expr {$scale * [dict get $record ipp]}]
+    return [list [expr {$ipp / 2.0}] [ber::dbm $ipp $responsivity]]
+}
+
+# log10 of a record's error rate at an average photocurrent (A), full
+# extinction
+proc model::log10_rate {record average} {
+    set scale [expr {2.0 * $average / [dict get $record ipp]}]
+    return [ber::log10_rate [dict get $record distances] [dict get $record sigma] $scale]
+}
+
+# The key of the greatest value in a dict, the worse of two sensitivities
+# in dBm or of two error rates
+proc model::worst {values} {
+    if {[dict size $values] == 0} {
+        error "no values to pick the worst of"
+    }
+    set worst ""
+    dict for {key value} $values {
+        if {![fit::is_number $value]} {
+            error "value '$value' of $key is not a number"
+        }
+        if {$worst eq "" || $value > [dict get $values $worst]} {
+            set worst $key
+        }
+    }
+    return $worst
+}
+
+# Relative error of a model figure against the transistors', in percent
+proc model::error_pct {model transistor} {
+    if {![fit::is_number $model] || ![fit::is_number $transistor]} {
+        error "cannot compare '$model' with '$transistor'"
+    }
+    if {$transistor <= 0} {
+        error "the transistor figure $transistor is not positive"
+    }
+    return [expr {100.0 * abs($model - $transistor) / $transistor}]
+}
+
+# Noise at the decision referred back to the input: the output's sigma
+# (V) over the chain's mid-band transimpedance (ohm), in nA
+proc model::referred_na {sigma chain} {
+    if {$chain <= 0} {
+        error "the chain's transimpedance $chain is not positive"
+    }
+    return [expr {1e9 * $sigma / $chain}]
+}
+
+# Error rate against average optical power, from the sensitivity less
+# 4 dB to 2 dB above it
+proc model::write_curve {path label record sensitivity_dbm} {
+    variable responsivity
+    set channel [open $path w]
+    puts $channel "# power_dbm log10_ber (model, $label, PRBS[dict get $record order])"
+    for {set tenth -40} {$tenth <= 20} {incr tenth 2} {
+        set power [expr {$sensitivity_dbm + $tenth / 10.0}]
+        set average [expr {1e-3 * pow(10.0, $power / 10.0) * $responsivity}]
+        puts $channel [format "%.2f %.4f" $power [log10_rate $record $average]]
+    }
+    close $channel
 }
 
 # ============================================================================
@@ -504,10 +612,12 @@ proc model::sensitivity {order} {
 # ============================================================================
 
 proc model::main {} {
+    variable root
     variable sources
     variable params {}
-    variable responsivity
     variable ipp_ber
+    variable lowest_high
+    variable lowest_low
     set started [clock milliseconds]
     set sources [netlist_sources [env SIGNOFF_NETLIST]]
 
@@ -525,37 +635,60 @@ proc model::main {} {
     fit_loop $loop_log $chain
     write_params
 
+    # whole chain on transistors, apart from the fit
+    set decision_log [simulate model_decision [decision_deck [file join $root bench decision.sp] [includes]] {}]
+
     compile clean 0
     compile noisy 1
-    lassign [bandwidth] model_bw model_chain_bw
+    lassign [bandwidth high] model_bw model_chain_bw model_chain_high
+    lassign [bandwidth low] - model_chain_low_bw model_chain_low
     set bw [dict get $transistor_bw high]
     puts [format "bw_transistor_mhz = %.4g" [expr {$bw / 1e6}]]
     puts [format "bw_model_mhz = %.4g" [expr {$model_bw / 1e6}]]
-    puts [format "bw_error_pct = %.3f" [expr {100.0 * abs($model_bw - $bw) / $bw}]]
+    puts [format "bw_error_pct = %.3f" [error_pct $model_bw $bw]]
+    set chain_bw [logged $decision_log bw_high_mhz]
+    puts [format "chain_bw_transistor_mhz = %.4g" $chain_bw]
     puts [format "chain_bw_model_mhz = %.4g" [expr {$model_chain_bw / 1e6}]]
+    puts [format "chain_bw_error_pct = %.3f" [error_pct [expr {$model_chain_bw / 1e6}] $chain_bw]]
+    puts [format "chain_bw_low_transistor_mhz = %.4g" [logged $decision_log bw_low_mhz]]
+    puts [format "chain_bw_low_model_mhz = %.4g" [expr {$model_chain_low_bw / 1e6}]]
 
     measure_eye
 
-    set worst -Inf
+    # high range, PRBS7 and PRBS15, the worse counts
+    set levels {}
+    set rates {}
     foreach order {7 15} {
-        lassign [sensitivity $order] distances($order) sigma($order) level
-        if {$level > $worst} {
-            set worst $level
-            set worst_order $order
-        }
+        set records($order) [record high $order $ipp_ber]
+        lassign [sensitivity $records($order)] average level
+        puts [format "sensitivity_prbs%d_dbm = %.4f" $order $level]
+        dict set levels $order $level
+        dict set rates $order [log10_rate $records($order) $lowest_high]
     }
-    puts [format "sensitivity_dbm = %.4f" $worst]
+    set order [worst $levels]
+    set high $records($order)
+    lassign [sensitivity $high] average level
+    puts [format "sensitivity_dbm = %.4f" $level]
+    puts [format "sensitivity_high_ua = %.4g" [expr {$average * 1e6}]]
+    puts [format "ber_high_log10 = %.3f" [dict get $rates [worst $rates]]]
+    write_curve [file join [env SIGNOFF_DIR] ber_high.txt] "high range" $high $level
 
-    # error rate against average power, from the worse record
-    set reference [ber::dbm $ipp_ber $responsivity]
-    set channel [open [file join [env SIGNOFF_DIR] ber.txt] w]
-    puts $channel "# power_dbm log10_ber (model, PRBS$worst_order)"
-    for {set tenth -40} {$tenth <= 20} {incr tenth 2} {
-        set power [expr {$worst + $tenth / 10.0}]
-        set scale [expr {pow(10.0, ($power - $reference) / 10.0)}]
-        puts $channel [format "%.2f %.4f" $power [ber::log10_rate $distances($worst_order) $sigma($worst_order) $scale]]
-    }
-    close $channel
+    # low range, PRBS15 at the same output as the high range's record
+    set low [record low 15 [expr {$ipp_ber * [value zt_high] / [value zt_low]}]]
+    lassign [sensitivity $low] low_average low_level
+    puts [format "sensitivity_low_dbm = %.4f" $low_level]
+    puts [format "sensitivity_low_ua = %.4g" [expr {$low_average * 1e6}]]
+    puts [format "ber_low_log10 = %.3f" [log10_rate $low $lowest_low]]
+    write_curve [file join [env SIGNOFF_DIR] ber_low.txt] "low range" $low $low_level
+
+    # noise at the decision, the model's sigma referred by its own chain
+    set noise [logged $decision_log noise_high_na]
+    set model_noise [referred_na [dict get $high sigma] $model_chain_high]
+    puts [format "decision_noise_transistor_na = %.4g" $noise]
+    puts [format "decision_noise_model_na = %.4g" $model_noise]
+    puts [format "decision_noise_error_pct = %.3f" [error_pct $model_noise $noise]]
+    puts [format "decision_noise_low_transistor_na = %.4g" [logged $decision_log noise_low_na]]
+    puts [format "decision_noise_low_model_na = %.4g" [referred_na [dict get $low sigma] $model_chain_low]]
 
     puts [format "bench_minutes = %.2f" [expr {([clock milliseconds] - $started) / 60000.0}]]
 }

@@ -226,22 +226,36 @@ set xrange [1e6:1e9]
 set key top left} $lines
 }
 
-proc plots::ber {run work out} {
+# Error-rate curves of both ranges at every corner, as data files and plot
+# lines: the high range solid, the low range dashed
+proc plots::ber_lines {run work} {
     variable corners
     variable colours
     set lines {}
     foreach corner $corners {
-        set rows [table [file join $run spec model $corner ber.txt] 2]
-        set data [file join $work ber_$corner.dat]
-        write_rows $data $rows
-        lappend lines "'$data' using 1:2 with lines lw 2 lc rgb '[dict get $colours $corner]' title '$corner'"
+        foreach range {high low} {
+            set rows [table [file join $run spec model $corner ber_$range.txt] 2]
+            set data [file join $work ber_${range}_$corner.dat]
+            write_rows $data $rows
+            set dash [expr {$range eq "high" ? 1 : 2}]
+            lappend lines "'$data' using 1:2 with lines lw 2 dt $dash lc rgb '[dict get $colours $corner]' title '$range range, $corner'"
+        }
     }
+    return $lines
+}
+
+# The dotted verticals mark each range's lower end, 2.07 uA (-21.6 dBm) in
+# the high range and 10 uA (-14.8 dBm) in the low range.
+proc plots::ber {run work out} {
     draw $work $out ber {
 set xlabel 'Average optical power (dBm), full extinction'
 set ylabel 'log10 BER'
 set yrange [-16:0]
 set arrow from graph 0, first -12 to graph 1, first -12 nohead dt 3 lc rgb '#606060'
-set key top right} $lines
+set arrow from first -21.6, graph 0 to first -21.6, graph 1 nohead dt 3 lc rgb '#606060'
+set arrow from first -14.77, graph 0 to first -14.77, graph 1 nohead dt 3 lc rgb '#606060'
+set offsets 0, 4, 0, 0
+set key top right} [ber_lines $run $work]
 }
 
 proc plots::eye {run work out bench stimulus} {

@@ -79,6 +79,35 @@ test second-order-low-q {real poles, Q below one half} -body {
     list [close_to $f0 200e6 0.01] [close_to $q 0.35 0.01]
 } -result {ok ok}
 
+test one-pole-recovers {a 300 MHz pole comes back from its response} -body {
+    set freqs [sweep 1e6 5e9 200]
+    set mags [lmap f $freqs {expr {5.3 / sqrt(1 + ($f / 300e6) ** 2)}}]
+    close_to [fit::one_pole $freqs $mags 5.3 10e6 300e6] 300e6 0.005
+} -result ok
+
+test one-pole-gain {the pole is read against the gain given, not the first point} -body {
+    set freqs [sweep 1e6 5e9 200]
+    set mags [lmap f $freqs {expr {5.3 / sqrt(1 + ($f / 2e9) ** 2)}}]
+    close_to [fit::one_pole $freqs $mags 5.3 10e6 2e9] 2e9 0.005
+} -result ok
+
+test one-pole-band {only the band from start to stop is fitted} -body {
+    set freqs [sweep 1e6 5e9 300]
+    set mags [lmap f $freqs {expr {$f < 1e9 ? 1.0 / sqrt(1 + ($f / 400e6) ** 2) : 0.01}}]
+    close_to [fit::one_pole $freqs $mags 1.0 10e6 400e6] 400e6 0.005
+} -result ok
+
+test one-pole-few-points {a band with too few points fails} -body {
+    set freqs [sweep 1e6 5e9 20]
+    fit::one_pole $freqs [lrepeat 20 1.0] 1.0 10e6 20e6
+} -returnCodes error -match glob -result {*too few points*}
+
+test one-pole-zero-magnitude {a zero magnitude in the band fails} -body {
+    set freqs [sweep 1e6 5e9 100]
+    set mags [lreplace [lrepeat 100 1.0] 50 50 0.0]
+    fit::one_pole $freqs $mags 1.0 1e6 5e9
+} -returnCodes error -match glob -result {*not positive*}
+
 # ============================================================================
 # Offset loop
 # ============================================================================
@@ -200,6 +229,107 @@ test sigma-known {sigma of a symmetric pair} -body {
     close_to [ber::sigma {-1.0 1.0 -1.0 1.0}] [expr {sqrt(4.0 / 3.0)}] 1e-9
 } -result ok
 
+# One record of equal distances of 0.1 V with 10 mV of noise, made at
+# 1 uApp, reaches 1e-12 at 0.70345 of its level
+set equal [dict create distances [ber::histogram [lrepeat 1000 0.1]] sigma 0.01 ipp 1e-6 order 15]
+
+test sensitivity-known {0.70345 uApp is 0.3517 uA average and -29.309 dBm} -body {
+    lassign [model::sensitivity $equal] average level
+    list [close_to $average 0.351725e-6 0.001] [close_to $level -29.3092 0.0001]
+} -result {ok ok}
+
+test rate-at-average {the record reaches 1e-12 at 0.3517 uA average, and far less at twice that} -body {
+    list [close_to [model::log10_rate $equal 0.351725e-6] -12.0 0.002] [expr {[model::log10_rate $equal 0.70345e-6] < -40}]
+} -result {ok 1}
+
+test rate-tenth {at a tenth of that level the rate is Q(0.70345), 0.2409} -body {
+    close_to [expr {pow(10, [model::log10_rate $equal 0.0351725e-6])}] 0.2409 0.002
+} -result ok
+
+test worst-last {the greater sensitivity in dBm is the worse, last} -body {
+    model::worst {7 -19.06 15 -18.62}
+} -result 15
+
+test worst-first {the greater sensitivity in dBm is the worse, first} -body {
+    model::worst {7 -18.62 15 -19.06}
+} -result 7
+
+test worst-garbled {a value that is not a number fails} -body {
+    model::worst {7 -19.06 15 nan}
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-empty {nothing to pick from fails} -body {
+    model::worst {}
+} -returnCodes error -match glob -result {*no values*}
+
+test error-pct-known {402.5 MHz against 386.7 MHz is 4.09 %, either side} -body {
+    list [close_to [model::error_pct 402.5 386.7] 4.0859 0.001] [close_to [model::error_pct 370.9 386.7] 4.0859 0.001]
+} -result {ok ok}
+
+test error-pct-zero {a transistor figure of zero fails} -body {
+    model::error_pct 402.5 0
+} -returnCodes error -match glob -result {*not positive*}
+
+test error-pct-garbled {a figure that is not a number fails} -body {
+    model::error_pct 402.5 n/a
+} -returnCodes error -match glob -result {*cannot compare*}
+
+test referred-known {186.1 mV over 351.3 kohm is 529.7 nA} -body {
+    close_to [model::referred_na 0.1861 351.3e3] 529.74 0.001
+} -result ok
+
+test referred-no-gain {a chain of no gain fails} -body {
+    model::referred_na 0.1861 0
+} -returnCodes error -match glob -result {*not positive*}
+
+test curve-through-target {the curve passes 1e-12 at the sensitivity and falls with power} -body {
+    set path [file join [temporaryDirectory] curve.txt]
+    model::write_curve $path "high range" $equal -29.3092
+    set channel [open $path r]
+    set rows [split [string trim [read $channel]] "\n"]
+    close $channel
+    list [string match "*high range, PRBS15*" [lindex $rows 0]] [llength $rows] \
+         [close_to [lindex $rows 21 1] -12.0 0.002] [expr {[lindex $rows 1 1] > [lindex $rows end 1]}]
+} -result {1 32 ok 1}
+
+# ============================================================================
+# Whole-chain deck
+# ============================================================================
+
+set deck_text "decision : test deck
+.include ../cells/lomfiberfrontend.spice
+.include lib/fixture.spice
+.param vdd  = 1.8
+.param iavg = 2u
+vdd vdd 0 {vdd}
+.control
+ac dec 40 1meg 5g
+noise v(outp, outn) vprobe dec 20 1k 10.1g 0
+.endc
+.end
+"
+
+test decision-deck {the deck takes the corner's includes and drops its own and its vdd} -body {
+    set text [model::decision_deck [write_file deck.sp $deck_text] ".include HEADER\n.include NETLIST"]
+    set lines [split $text "\n"]
+    list [string match "model_decision :*" [lindex $lines 0]] [lrange $lines 1 2] \
+         [regexp {\.include \.\./cells} $text] [regexp {\.param vdd} $text] [regexp -line {^\.param iavg = 2u$} $text] \
+         [regexp -line {^noise v\(outp, outn\)} $text]
+} -result {1 {{.include HEADER} {.include NETLIST}} 0 0 1 1}
+
+test decision-deck-project {the project's decision deck goes through} -body {
+    set text [model::decision_deck [file join $here .. bench decision.sp] ".include HEADER"]
+    list [regexp {\.include \.\.} $text] [regexp -line {^\s*\.param\s+vdd} $text] [regexp {noise_high_na} $text] [regexp {bw_high_mhz} $text]
+} -result {0 0 1 1}
+
+test decision-deck-missing {a missing deck fails} -body {
+    model::decision_deck [file join [temporaryDirectory] none.sp] ""
+} -returnCodes error -match glob -result {*missing*}
+
+test decision-deck-no-noise {a deck without a noise analysis fails} -body {
+    model::decision_deck [write_file deck.sp [string map {"noise v(outp" "* v(outp"} $deck_text]] ""
+} -returnCodes error -match glob -result {*holds no noise analysis*}
+
 # ============================================================================
 # Inputs
 # ============================================================================
@@ -252,7 +382,7 @@ test logged-missing {a value the log does not hold fails} -body {
     model::logged "limit1 = 0.88\nlimit2 = nan\n" limit2
 } -returnCodes error -match glob -result {*no value for limit2*}
 
-foreach name {table.txt garbled.txt headerless.txt record.txt cells.spice} {
+foreach name {table.txt garbled.txt headerless.txt record.txt cells.spice curve.txt deck.sp} {
     file delete [file join [temporaryDirectory] $name]
 }
 cleanupTests

@@ -69,6 +69,43 @@ test plots-table-empty {a file of comments alone fails} -body {
     plots::table [write_file zt_d.txt "# nothing\n"] 2
 } -returnCodes error -match glob -result {*fewer than two rows*}
 
+# error-rate curves of both ranges
+proc ber_run {name skip} {
+    set run [file join [temporaryDirectory] $name]
+    file delete -force $run
+    foreach corner {tt ss_cold ff_hot} {
+        file mkdir [file join $run spec model $corner]
+        foreach range {high low} {
+            if {"$range $corner" eq $skip} {
+                continue
+            }
+            set powers [expr {$range eq "high" ? {-22.6 -22.4 -22.2} : {-16.4 -16.2 -16.0}}]
+            set channel [open [file join $run spec model $corner ber_$range.txt] w]
+            puts $channel "# power_dbm log10_ber (model, $range range, PRBS15)"
+            foreach power $powers rate {-3.45 -3.69 -3.94} {
+                puts $channel "$power $rate"
+            }
+            close $channel
+        }
+    }
+    return $run
+}
+
+test plots-ber-both-ranges {each corner gets a solid high-range and a dashed low-range curve} -body {
+    set work [file join [temporaryDirectory] ber_work]
+    file mkdir $work
+    set lines [plots::ber_lines [ber_run ber_a ""] $work]
+    list [llength $lines] [regexp -all {dt 1 } $lines] [regexp -all {dt 2 } $lines] \
+         [string match "*low range, ff_hot*" [lindex $lines end]] \
+         [plots::table [file join $work ber_low_ss_cold.dat] 2]
+} -result {6 3 3 1 {{-16.4 -3.45} {-16.2 -3.69} {-16.0 -3.94}}}
+
+test plots-ber-missing-range {a corner without its low-range curve fails} -body {
+    set work [file join [temporaryDirectory] ber_work]
+    file mkdir $work
+    plots::ber_lines [ber_run ber_b "low ss_cold"] $work
+} -returnCodes error -match glob -result {*ss_cold*ber_low.txt is missing*}
+
 # eye folding
 set ui    4e-9
 set start 100e-9
@@ -111,4 +148,7 @@ test plots-fold {folded traces span two UI with the crossings at 0.5 and 1.5 UI}
 } -result {1 {0.50 1.50}}
 
 file delete {*}$written
+foreach name {ber_a ber_b ber_work} {
+    file delete -force [file join [temporaryDirectory] $name]
+}
 cleanupTests
