@@ -9,7 +9,7 @@ STIMULI  := bench/stim/stim_eye.inc bench/stim/stim_link.inc
 PRBS     := tclsh scripts/prbs7_pwl.tcl
 comma    := ,
 
-.PHONY: all tools build layout pictures python-klayout plots gnuplot stimuli sim flow test unit signoff lock results link-sweep crossings model-fault clean
+.PHONY: all tools build layout pictures python-klayout plots gnuplot stimuli sim flow test unit signoff lock results link-sweep crossings model-fault model-params clean
 
 all: build
 
@@ -214,6 +214,21 @@ model-fault: build
 	  echo; echo "## tia_loop at every corner, with $(FAULT_PATCH)"; cat $(FAULT_LOG)/tia_loop.log; \
 	} > doc/runs/model_fault.txt; \
 	exit $$status
+
+# ============================================================================
+# Parameters of the sequencer's data cases
+# ============================================================================
+# The sequencer's data cases run the receiver's model with the parameters
+# that the model bench fits at tt, from a committed copy. The bench's rows
+# may miss without stopping the copy, but the run must have finished.
+
+MODEL_PARAMS := bench/seq/receiver_params_tt.txt
+PARAMS_RUN   := build/signoff/model_params
+
+model-params: build
+	-signoff sim $(CONFIG) model --corner tt -j 1 --out $(PARAMS_RUN)
+	tclsh scripts/model_params.tcl -run $(PARAMS_RUN)/spec/model/tt -out $(MODEL_PARAMS) \
+	    -command "make model-params at commit $$(git describe --always --dirty) (signoff sim $(CONFIG) model --corner tt)"
 
 clean:
 	rm -rf build
