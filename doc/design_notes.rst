@@ -193,6 +193,38 @@ Found with the seq_smoke bench.
    and does not take ``ref`` task arguments. The testbench uses if-else
    and an enumerated selector instead.
 
+4.7 Data cases blind to the error rate
+   The data cases ran the receiver's model at its design targets (2 kohm,
+   250 MHz, 215 nA) and took the best of 96 phases over 127 bits, so they
+   passed at 1.5 uA, where the model fitted at tt has an error rate of
+   3e-3. They now run the model with the parameters that the model bench
+   fits at tt, from ``bench/seq/receiver_params_tt.txt`` (``make
+   model-params``), and with its noise off, as a check of function at
+   both ends of each range (2.07 and 20 uA average in the high range, 10
+   and 150 uA in the low range). The error rate comes from the model
+   bench.
+
+4.8 Noise-free data passed a stalled loop
+   With the offset loop's gains cut to 5 % in a copy of the parameters,
+   every data case still received 127 of 127 bits, because without noise
+   any threshold between the two light levels decides every bit right.
+   When light rises, each data case now also takes the loop's correction
+   less the average light and requires the slicer to sit at least 0.4 of
+   the range's lowest peak-to-peak light from the nearer level, which
+   costs at most about 1 dB at the lower end. The same copy then fails
+   four of the five data cases.
+
+4.9 Slicer off centre at the top of each range
+   With the fitted tt parameters the slicer is 0.37 of the peak-to-peak
+   light below centre when light rises at 20 uA in the high range, and
+   0.32 at 150 uA in the low range (5.3 and 53 uA from the zero level),
+   while it is centred within 0.01 at each lower end. Once both levels
+   drive the cells into their limit, the sensed output changes with the
+   threshold only through the duty cycle, so the loop takes longer than
+   SETTLE. The cases pass, because the margin left still exceeds the
+   range's lower end. No transistor bench runs data from sleep at the top
+   of a range.
+
 5. Testbenches
 --------------
 

@@ -59,9 +59,9 @@ proc seq_sim::compile {work name top sources} {
 }
 
 # The case lines go to the log as they are. The figure is printed once,
-# by main.
-proc seq_sim::simulate {work image name} {
-    set output [run vvp -n $image]
+# by main. Further arguments go to vvp as plusargs.
+proc seq_sim::simulate {work image name args} {
+    set output [run vvp -n $image {*}$args]
     set channel [open [file join $work [file rootname [file tail $image]].log] w]
     puts -nonewline $channel $output
     close $channel
@@ -90,12 +90,17 @@ proc seq_sim::main {} {
         error "no receiver model in [file join $root model]"
     }
 
-    # logic cases, then the data cases with the receiver model
+    set params [file join $bench receiver_params_tt.txt]
+    if {![file readable $params]} {
+        error "the receiver's parameters $params are missing (make model-params)"
+    }
+
+    # logic cases, then the data cases with the receiver model at tt
     set image [compile $work seq_bench seq_bench [list $rtl $detector [file join $bench seq_bench.sv]]]
     set failures [simulate $work $image failures]
     set image [compile $work seq_data seq_bench \
                    [concat -DRECEIVER_MODEL [list $rtl $detector] $model [list [file join $bench seq_bench.sv]]]]
-    incr failures [simulate $work $image failures]
+    incr failures [simulate $work $image failures +model_params=$params]
 
     # reset test
     set image [compile $work seq_reset seq_reset [list $rtl [file join $bench seq_reset.sv]]]

@@ -78,7 +78,48 @@ test seq-compile-error {a source that does not compile fails} -body {
     seq_sim::compile [temporaryDirectory] broken broken [list [write broken.sv "module broken;\n    initial begin\nendmodule\n"]]
 } -returnCodes error -match glob -result {*iverilog exited with status*}
 
-foreach name {known.sv silent.sv fatal.sv broken.sv known.vvp silent.vvp fatal.vvp known.log silent.log} {
+# The receiver's model behind a probe that prints its TIA gain in ohms
+set model [lsort [glob -directory [file join $here .. model] *.sv]]
+set probe [write probe.sv "`timescale 1ps / 1fs
+module probe;
+    real vout;
+    receiver_model #(.NOISE_ON(0)) receiver (.iph_a(0.0), .low_range(1'b0), .rx_en(1'b0), .vout_v(vout));
+    initial begin
+        #1;
+        \$display(\"zt_high = %0d\", \$rtoi(receiver.zt_high + 0.5));
+        \$finish(0);
+    end
+endmodule
+"]
+
+test seq-params-read {the model takes the TIA gain of the committed tt parameters} -body {
+    set work [temporaryDirectory]
+    set params [file join $here .. bench seq receiver_params_tt.txt]
+    set channel [open $params r]
+    regexp -line {^zt_high\s+(\S+)} [read $channel] -> expected
+    close $channel
+    set image [seq_sim::compile $work probe probe [concat $model [list $probe]]]
+    expr {[seq_sim::simulate $work $image zt_high +model_params=$params] - round($expected)}
+} -result 0
+
+test seq-params-default {without a parameter file the model keeps its 2 kohm target} -body {
+    set work [temporaryDirectory]
+    seq_sim::simulate $work [seq_sim::compile $work probe probe [concat $model [list $probe]]] zt_high
+} -result 2000
+
+test seq-params-garbled {a parameter file with an unknown name stops the model} -body {
+    set work [temporaryDirectory]
+    set params [write garbled_params.txt "# parameter value unit source\nzt_hihg 2330 ohm from nowhere\n"]
+    seq_sim::simulate $work [seq_sim::compile $work probe probe [concat $model [list $probe]]] zt_high +model_params=$params
+} -returnCodes error -match glob -result {*unknown parameter zt_hihg*}
+
+test seq-params-missing {a parameter file that is not there stops the model} -body {
+    set work [temporaryDirectory]
+    set params [file join $work none_params.txt]
+    seq_sim::simulate $work [seq_sim::compile $work probe probe [concat $model [list $probe]]] zt_high +model_params=$params
+} -returnCodes error -match glob -result {*cannot read*}
+
+foreach name {known.sv silent.sv fatal.sv broken.sv known.vvp silent.vvp fatal.vvp known.log silent.log probe.sv probe.vvp probe.log garbled_params.txt} {
     file delete [file join [temporaryDirectory] $name]
 }
 cleanupTests

@@ -26,6 +26,17 @@ module seq_bench;
     localparam real LOW_WEAKEST_A  = 10e-6;
     localparam real RANGE_SHARED_A = 10e-6;
 
+    // Ends of each range, average light, for the data cases
+    localparam real HIGH_LOWEST_A  = 2.07e-6;
+    localparam real HIGH_TOP_A     = 20e-6;
+    localparam real LOW_LOWEST_A   = 10e-6;
+    localparam real LOW_TOP_A      = 150e-6;
+
+    // The slicer must sit at least this share of the range's lowest
+    // peak-to-peak light from the nearer level when light rises, so its
+    // offset costs at most about 1 dB at the range's lower end.
+    localparam real NEARER_SHARE   = 0.4;
+
     // The photodiode model's dark current at 85 C (design notes, section
     // 3.4), its highest, is used at every bias scale.
     localparam real DARK_A        = 56e-9;
@@ -82,9 +93,14 @@ module seq_bench;
 
     // The model steps on its own clock whatever rx_en does, which would
     // make the long logic run many times slower, so it is built only into
-    // the data run (RECEIVER_MODEL).
+    // the data run (RECEIVER_MODEL). It runs with the parameters that the
+    // model bench fitted at tt (+model_params) and with its noise off, so
+    // the data cases check function, not the error rate: by the time
+    // light rises, the offset loop has brought the slicer near the centre
+    // and the chain passes every bit. 127 bits could not show an error
+    // rate of 1e-12 anyway.
 `ifdef RECEIVER_MODEL
-    receiver_model receiver (
+    receiver_model #(.NOISE_ON(0)) receiver (
         .iph_a     (iph_a),
         .low_range (low_range),
         .rx_en     (rx_en),
@@ -100,6 +116,7 @@ module seq_bench;
 
     real light_a = 0.0;
     bit  pattern [0:PERIOD-1];
+    int  ones = 0;
 
     initial begin : prbs
         logic [6:0] state;
@@ -107,6 +124,7 @@ module seq_bench;
         for (int index = 0; index < PERIOD; index++) begin
             pattern[index] = state[6] ^ state[5];
             state = {state[5:0], pattern[index]};
+            ones += pattern[index];
         end
     end
 
@@ -313,13 +331,23 @@ module seq_bench;
     // The sign of vout_v is recorded at every phase from the first bit that
     // starts after light rose, and each phase is compared with the pattern.
 
-    bit received [0:(PERIOD + DELAY_BITS) * PHASES - 1];
-    int data_best;
+    bit  received [0:(PERIOD + DELAY_BITS) * PHASES - 1];
+    int  data_best;
+    real offset_share;
 
+    // The offset left when light rises is the loop's correction less the
+    // average light, as a share of the peak-to-peak light. Without noise,
+    // any threshold between the levels decides every bit right, so the
+    // bits alone would pass a loop that had barely moved.
     task automatic sample_data(input realtime valid_t);
         int      first;
         realtime at;
         int      correct;
+`ifdef RECEIVER_MODEL
+        offset_share = (receiver.correction_a - (DARK_A + 2.0 * light_a * ones / PERIOD)) / (2.0 * light_a);
+`else
+        offset_share = 0.0;
+`endif
         first = int'($ceil(valid_t / UI_NS));
         for (int sample = 0; sample < (PERIOD + DELAY_BITS) * PHASES; sample++) begin
             at = first * UI_NS + sample * UI_NS / PHASES;
@@ -337,12 +365,21 @@ module seq_bench;
 
     // Called after start_case, which comes before prepare so that the
     // case also fails on what prepare finds.
-    task automatic report_data(input bit sampled);
+    task automatic report_data(input bit sampled, input logic range);
+        real lowest_a, nearer_a;
+        lowest_a = range ? LOW_LOWEST_A : HIGH_LOWEST_A;
+        nearer_a = (0.5 - (offset_share < 0.0 ? -offset_share : offset_share)) * 2.0 * light_a;
         expect_that(sampled, "light never rose, so no data was sampled");
-        if (sampled)
+        if (sampled) begin
             expect_that(data_best == PERIOD, $sformatf("%0d of %0d bits correct", data_best, PERIOD));
-        if (sampled) finish_case($sformatf(" (%0d of %0d bits)", data_best, PERIOD));
-        else         finish_case("");
+            expect_that(nearer_a >= NEARER_SHARE * 2.0 * lowest_a,
+                        $sformatf("slicer %.2f uA from the nearer level, against %.2f uA", nearer_a * 1e6,
+                                  NEARER_SHARE * 2.0 * lowest_a * 1e6));
+            finish_case($sformatf(" (%0d of %0d bits, slicer %.2f uA from the nearer level, offset %.3f of the light)",
+                                  data_best, PERIOD, nearer_a * 1e6, offset_share));
+        end else begin
+            finish_case("");
+        end
     endtask
 
     task automatic case_data_wake(input string name, input logic range, input real level_a);
@@ -353,7 +390,7 @@ module seq_bench;
         wait_level(LIGHT, 1'b1, 25.0);
         sampled = light === 1'b1;
         if (sampled) sample_data($realtime);
-        report_data(sampled);
+        report_data(sampled, range);
     endtask
 
     // Data at the weakest light of the low range, then after a change to
@@ -369,7 +406,7 @@ module seq_bench;
         wait_level(LIGHT, 1'b1, 25.0);
         sampled = light === 1'b1;
         if (sampled) sample_data($realtime);
-        report_data(sampled);
+        report_data(sampled, 1'b1);
 
         start_case(change_name, 1'b1);
         repeat (2 * BLANK) @(negedge clk);
@@ -384,7 +421,7 @@ module seq_bench;
                         $sformatf("light rose %0d clocks after the change", edges_between(changed_t, light_rise_t)));
         sampled = light === 1'b1;
         if (sampled) sample_data($realtime);
-        report_data(sampled);
+        report_data(sampled, 1'b0);
     endtask
 
     // ------------------------------------------------------------------------
@@ -813,9 +850,11 @@ module seq_bench;
 
 `ifdef RECEIVER_MODEL
         // The receiver model does not see the bias scale, so data is checked
-        // at typical only.
-        case_data_wake("data_wake_high_weakest", 1'b0, HIGH_WEAKEST_A);
-        case_data_range("data_wake_low_weakest", "data_range_change_active");
+        // at typical only, at both ends of each range.
+        case_data_wake("data_wake_high_lowest", 1'b0, HIGH_LOWEST_A);
+        case_data_wake("data_wake_high_top", 1'b0, HIGH_TOP_A);
+        case_data_wake("data_wake_low_top", 1'b1, LOW_TOP_A);
+        case_data_range("data_wake_low_lowest", "data_range_change_active");
 `else
         foreach (scales[index]) begin
             bias_scale = scales[index];
