@@ -25,20 +25,36 @@ xfix    vdd light probe low_range rx_en outp outn light_raw fixture ipp={2 * iav
 * Decade sweep, then the top of the band
 * ============================================================================
 * A decade sweep stops at the last grid point below its stop frequency
-* (223.87 MHz here), so a linear sweep from that point to exactly 250 MHz
+* (245.47 MHz here), so a linear sweep from that point to exactly 250 MHz
 * adds the rest, where the density is highest.
+*
+* Each sweep's input-referred density is integrated here by the trapezoid
+* rule rather than read from inoise_total, which refers the output noise
+* of each step by the gain at the step's upper end. Where the chain rolls
+* off inside the band, that reading overstates the noise (253.8 against
+* 248.1 nA at ff_hot with the band-limited post-amplifier).
 
-noise v(outp, outn) vprobe dec 20 1k 250meg 0
-setplot noise2
-let decade_total = inoise_total
+noise v(outp, outn) vprobe dec 100 1k 250meg 0
 setplot noise1
+let last = length(frequency) - 1
+let before = length(frequency) - 2
+let power = inoise_spectrum^2
+let steps = (power[1,$&last] + power[0,$&before]) * (frequency[1,$&last] - frequency[0,$&before]) / 2
+let decade_power = mean(steps) * length(steps)
 let decade_end = frequency[length(frequency) - 1]
 let band_end = 250e6
+
 noise v(outp, outn) vprobe lin 41 $&decade_end $&band_end 0
-setplot noise4
+setplot noise3
+let last = length(frequency) - 1
+let before = length(frequency) - 2
+let power = inoise_spectrum^2
+let steps = (power[1,$&last] + power[0,$&before]) * (frequency[1,$&last] - frequency[0,$&before]) / 2
+let top_power = mean(steps) * length(steps)
+
 let f_start_hz = noise1.frequency[0]
-let f_end_mhz = noise3.frequency[length(noise3.frequency) - 1] / 1e6
-let in_rms_na = sqrt(noise2.decade_total^2 + inoise_total^2) * 1e9
+let f_end_mhz = frequency[length(frequency) - 1] / 1e6
+let in_rms_na = sqrt(noise1.decade_power + top_power) * 1e9
 print f_start_hz f_end_mhz in_rms_na
 .endc
 .end

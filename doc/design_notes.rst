@@ -238,6 +238,19 @@ Figures come from the link bench.
    Every test file now sets its temporary directory to ``build/tests``,
    and CI fails on any file that a run leaves outside ``build/``.
 
+5.7 Input-referred noise read high behind a band limit
+   With the band-limited post-amplifier the noise bench read 247.2 /
+   247.6 / 253.8 nA (tt / ss_cold / ff_hot) against 240.4 / 238.7 /
+   248.8 nA before, although the input-referred density at every
+   frequency was unchanged. ngspice's ``inoise_total`` refers each step's
+   output noise by the gain at the step's upper end, which overstates the
+   noise where the gain falls within a step, and the decade grid of 20
+   points had 12 % steps. The bench now integrates ``inoise_spectrum``
+   squared by the trapezoid rule on a grid of 100 points a decade, and
+   reads 239.4 / 235.8 / 248.1 nA with or without the band limit, within
+   0.01 nA of each other. The same integral in Python on a grid of 400
+   points a decade gave 248.13 nA at ff_hot.
+
 6. TIA
 ------
 
