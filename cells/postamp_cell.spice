@@ -39,4 +39,15 @@ xmdt  tail vss  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=0   
 xrp   vdd  outp vss       sky130_fd_pr__res_high_po_1p41 l=1.75
 xrn   vdd  outn vss       sky130_fd_pr__res_high_po_1p41 l=1.75
 
+* ============================================================================
+* Band limit
+* ============================================================================
+* The load and this capacitance set one pole a cell, so the chain's band
+* follows the passive corners. Two MIMs across the outputs, one each way
+* round, put a bottom plate on each side and count four times over in the
+* differential half circuit. The size holds the noise at the decision at
+* ff_hot, where the chain is widest, and the band at ss_cold pays for it.
+xcp   outp outn             sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+xcn   outn outp             sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+
 .ends postamp_cell

@@ -9,7 +9,10 @@ each section names the benches that made its figures.
 1. Post-amplifier
 -----------------
 
-Figures come from the postamp_cell bench.
+Figures come from the postamp_cell bench. From 1.2 on they come from the
+receiver's decision bench (``signoff sim signoff/lomfiberfrontend.toml
+decision --corner tt,ss_cold,ff_hot``) and its model bench, with the TIA and
+the post-amplifier cell extracted unless an entry says schematic.
 
 1.1 Too little gain at ff_hot
    The first cell (pair 4 x 15 um, larger load) swung 1.19 V and gave only
@@ -18,6 +21,101 @@ Figures come from the postamp_cell bench.
    and the pair was too narrow for its current. The tail was set to 15 units
    with L = 1.75 um loads and the pair widened to 4 x 20 um, which gives
    12.5 dB at ff_hot and 14.5 dB at tt.
+
+1.2 Chain too wide for 250 Mb/s
+   With the cell as first drawn, the chain (TIA and three cells) was
+   387 MHz wide at tt, 265 MHz at ss_cold and 460 MHz at ff_hot, and the
+   noise at the decision read 534, 344 and 680 nA against 260 nA. The
+   input-referred density rises as f^2 above about 50 MHz, and 90 % of the
+   output noise power lay above 200 MHz. Each cell now carries two
+   cap_mim_m3_1 across its outputs, one each way round, so that its load
+   and this capacitance set one pole that follows the passive corners. A
+   capacitance across the outputs counts four times in the differential
+   half circuit against one to ground of the same area, and each output
+   sees one bottom plate.
+
+1.3 Band and noise spread over the corners
+   The sides were first swept with the cell simulated as a schematic (the
+   receiver's configuration without the cell's layout key). The table
+   below gives the chain's bandwidth and the noise at the decision in the
+   high range.
+
+   ========  ==================  ==================
+   Side      Chain bandwidth     Noise at decision
+   (um)      tt / ss / ff (MHz)  tt / ss / ff (nA)
+   ========  ==================  ==================
+   6         223 / 171 / 271     326 / 216 / 437
+   8         160 / 128 / 193     231 / 159 / 314
+   9         137 / 111 / 164     193 / 135 / 264
+   9.5       126 / 104 / 152     177 / 125 / 242
+   10        117 / 97 / 141      162 / 115 / 222
+   ========  ==================  ==================
+
+   By the kit's corner parameters the RC product rises by about 23 % at
+   ss_cold (res and cap high, with the TIA at its narrowest) and falls by
+   about 21 % at ff_hot, so the chain is about 1.5 times wider at ff_hot
+   than at ss_cold. ff_hot also has the most noise for a given band (lowest
+   transimpedance, highest temperature). The 260 nA row holds there only
+   below about 160 MHz, which leaves ss_cold near 110 MHz against the
+   150 MHz target, and the 150 MHz at ss_cold needs about 7 um, where
+   ff_hot reads about 235 MHz and 380 nA (interpolated from the table).
+   No side meets both.
+
+1.4 Side set by the noise at ff_hot and the eye at ss_cold
+   The extracted cell was run at four sides. The sensitivity is the model
+   bench's (PRBS15, the worse record), at the corners where it was run.
+
+   ========  ==================  ==================  ====================
+   Side      Chain bandwidth     Noise at decision   Sensitivity
+   (um)      tt / ss / ff (MHz)  tt / ss / ff (nA)   tt / ss / ff (dBm)
+   ========  ==================  ==================  ====================
+   9.5       119 / 98 / 141      165 / 118 / 224     not run
+   9         128 / 106 / 152     180 / 128 / 244     -21.1 / -15.9 / -21.2
+   8.75      133 / 109 / 158     188 / 133 / 255     -21.3 / -17.6 / -21.2
+   8.5       138 / 113 / 165     197 / 138 / 266     not run / -18.7 / -21.1
+   ========  ==================  ==================  ====================
+
+   Extraction took 6 to 7 % off the schematic's band. Without the
+   capacitors the model bench read -18.6 / -20.6 / -17.5 dBm. Below about
+   115 MHz at ss_cold, intersymbol interference closes the model's eye
+   fast: at 0.6 uApp its PRBS7 opening is 44 mV at 9 um, 52 mV at 8.75 um
+   and 59 mV at 8.5 um against a level of 150 mV, and PRBS15 loses
+   another 20 % of the level to the offset loop's baseline wander at every
+   corner. The side was therefore set to 8.75 um, the smallest that holds
+   the 260 nA row at ff_hot. The worst sensitivity moved from ff_hot to
+   ss_cold and stays at about -17.6 dBm.
+
+1.5 Band-limited chain, final figures
+   With 8.75 um the chain is 133 / 109 / 158 MHz (tt / ss_cold / ff_hot)
+   against the 150 to 250 MHz target, which is unmet at tt and ss_cold
+   for the reason in 1.3. The other figures are given in the table below,
+   each from ``signoff sim signoff/lomfiberfrontend.toml BENCH --corner
+   tt,ss_cold,ff_hot``.
+
+   ===============================  ========================  =============
+   Figure                           tt / ss_cold / ff_hot     Limit
+   ===============================  ========================  =============
+   decision noise_high_na           188 / 133 / 255 nA        at most 260
+   decision noise_low_na            1017 / 997 / 1248 nA      none
+   decision bw_low_mhz              140 / 100 / 172 MHz       none
+   eye_high width, 4 uApp           0.98 / 0.98 / 0.97 UI     at least 0.7
+   eye_high height, 4 uApp          1116 / 1258 / 827 mV      at least 100
+   eye_high, ``--at ipp=40u``       0.98 / 0.98 / 0.97 UI,    as above
+                                    1764 / 1632 / 1884 mV
+   eye_low                          1.00 / 0.98 / 0.98 UI,    0.6 UI,
+                                    1731 / 1507 / 1825 mV     100 mV
+   postamp_cell gain_db             14.5 / 15.2 / 13.8 dB     at least 12
+   postamp_cell gain_db, 1.62 V     14.2 / 15.2 / 13.3 dB     at least 12
+   ===============================  ========================  =============
+
+   dc_loop (77.7 degrees at worst against 45), settle (5.53 us against
+   10.24), offset with nominal devices (-1.0 mV at worst, ``--samples 0``)
+   and power (20.5 mW at ff_hot against 40) still meet their rows, and the
+   link bench at tt received 127 bits with one wake and no wake-up in the
+   dark. At the crossings (``crossings/lomfiberfrontend.toml``) the band
+   follows the passives: 156 MHz with slow transistors at -40 C and low
+   RC, 106 MHz with fast transistors at 85 C and high RC. ff at 85 C and
+   1.62 V reads 155 MHz and 250 nA.
 
 2. Offset loop
 --------------
@@ -326,6 +424,25 @@ Found by the DRC and LVS of ``signoff run signoff/postamp_cell.toml``.
    netgen drops only dummies whose every terminal is on one net. The pair
    and tail end dummies have their drains on the tail node and their gates
    at vss, so they stand in the schematic as off devices.
+
+7.6 Band-limit capacitors
+   The two MIMs sit above the loads, mirrored about the pair's axis with
+   their bottom-plate strips in the middle. The metal3 columns that take
+   each load's bottom down to its drain bus continue up into the bottom
+   plate on their own side, and each top plate comes down in metal4 and
+   crosses over the loads to the other output's column. DRC and LVS were
+   clean at the first run, and the area grew from 580 to 874 um2 at
+   8.75 um.
+
+7.7 Capacitors left floating at another size
+   The first script placed the capacitors for 9.5 um sides. At 8.5 um the
+   metal3 columns stopped 0.05 um short of the smaller bottom plates, and
+   the receiver's decision bench, which simulates the extraction without
+   comparing it with the schematic, read the chain without its band limit
+   (395 MHz at tt). The placement is now derived from the side, so the
+   plates' inner edges and lower edges stay where the columns and the
+   crossings meet them, and ``signoff run signoff/postamp_cell.toml``
+   follows every change of size.
 
 8. TIA layout
 -------------

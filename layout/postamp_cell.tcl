@@ -34,6 +34,12 @@ proc via2 {x y} {
     square m3 $x $y 0.19
 }
 
+proc via3 {x y} {
+    square via3 $x $y 0.16
+    square m3 $x $y 0.25
+    square m4 $x $y 0.21
+}
+
 proc device {name type args} {
     load $name
     box values 0 0 0 0
@@ -44,9 +50,9 @@ proc device {name type args} {
     sky130::${type}_draw $parameters
 }
 
-proc place {name x y} {
+proc place {name x y {orientation 0}} {
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $name child 0 0
+    getcell $name $orientation child 0 0
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {
@@ -58,6 +64,11 @@ proc pin {name layer x1 y1 x2 y2 index} {
 # ============================================================================
 # Devices
 # ============================================================================
+# The band-limit MIMs are square, and their placement below is derived
+# from the side, which must equal the schematic's.
+
+set capSide 8.75
+
 # Gate contacts of the tail and pair get no mcon from the generator, so
 # each finger is tied only where an mcon is placed below. Where two guard
 # rings share an edge, only one of them draws contacts on it, because each
@@ -70,6 +81,7 @@ device postamp_cell_sw   sky130_fd_pr__nfet_01v8 w 1   l 0.15 nf 2 glc 0 gbc 0
 device postamp_cell_dio  sky130_fd_pr__nfet_01v8 w 1   l 0.5  glc 0 gbc 0
 device postamp_cell_ninv sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 glc 0 gbc 0 topc 0
 device postamp_cell_pinv sky130_fd_pr__pfet_01v8 w 1   l 0.15 botc 0
+device postamp_cell_cap  sky130_fd_pr__cap_mim_m3_1 w $capSide l $capSide
 
 # ============================================================================
 # Floorplan
@@ -82,6 +94,8 @@ load postamp_cell
 set yT    0.0
 set yP    11.57
 set yL    20.875
+set yM    [expr {24.45 + $capSide / 2.0}]
+set xM    [expr {$capSide / 2.0 + 1.25}]
 set xLeft  -8.0
 set xRight 10.6
 
@@ -92,6 +106,8 @@ place postamp_cell_sw   8.335 4.70
 place postamp_cell_dio  8.25  2.13
 place postamp_cell_ninv 8.075 -0.035
 place postamp_cell_pinv 9.05  -3.02
+place postamp_cell_cap  -$xM $yM
+place postamp_cell_cap  $xM  $yM h
 
 # ============================================================================
 # Tail
@@ -205,12 +221,30 @@ foreach x $resistors {
 }
 rect m2 -3.49 [expr {$yL + 1.35}] $xRight [expr {$yL + 2.45}]
 
-# load bottoms down to the drain buses
+# Load bottoms down to the drain buses, and up into the bottom plate of
+# the capacitor on their own side.
 foreach {x ybus} [list -0.945 [expr {$yP + 3.8}] 0.945 [expr {$yP + 2.2}]] {
     via1 $x [expr {$yL - 1.9}]
     via2 $x [expr {$yL - 1.9}]
     via2 $x $ybus
-    rect m3 [expr {$x - 0.2}] [expr {$ybus - 0.19}] [expr {$x + 0.2}] [expr {$yL - 1.71}]
+    rect m3 [expr {$x - 0.2}] [expr {$ybus - 0.19}] [expr {$x + 0.2}] [expr {$yM - $capSide / 2.0 + 0.3}]
+}
+
+# ============================================================================
+# Band-limit capacitors
+# ============================================================================
+# Two MIMs, mirrored about the pair's axis with their bottom-plate strips
+# in the middle. The left one has outp on its bottom plate and outn on
+# its top, the right one the other way round. Each top plate comes down
+# in metal4 and crosses over the load to the other output's column. At
+# any side the MIMs start at y = 24.45 and their bottom plates end 0.32
+# from the axis, so the columns and the metal4 drops always land.
+
+foreach {xplate ycross xcolumn} [list -3.0 20.5 0.945 3.0 21.5 -0.945] {
+    rect m4 [expr {$xplate - 0.2}] [expr {$ycross - 0.2}] [expr {$xplate + 0.2}] [expr {$yM - $capSide / 2.0 + 0.75}]
+    rect m4 [expr {min($xplate, $xcolumn) - 0.2}] [expr {$ycross - 0.2}] \
+        [expr {max($xplate, $xcolumn) + 0.2}] [expr {$ycross + 0.2}]
+    via3 $xcolumn $ycross
 }
 
 # ============================================================================
