@@ -444,6 +444,13 @@ Found by the DRC and LVS of ``signoff run signoff/postamp_cell.toml``.
    crossings meet them, and ``signoff run signoff/postamp_cell.toml``
    follows every change of size.
 
+7.8 Missing capacitors pass DRC and LVS
+   A cell with the capacitors left out of both the schematic and the
+   layout script is clean in DRC and LVS, and the cell's gain row still
+   passes. The planted fault ``postamp_band_caps_missing`` does exactly
+   this, and the decision row catches it at every corner (531 / 343 /
+   676 nA against 260 nA, tt / ss_cold / ff_hot).
+
 8. TIA layout
 -------------
 
