@@ -58,13 +58,15 @@ DRAWN    := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 layout: $(DRAWN)
 
 # Magic exits 0 even where a script stops on an error, so the old GDS is
-# removed first and a missing one fails the build.
+# removed first and a missing one fails the build. A script can also stop
+# after it wrote the GDS, so an error in the log fails it too.
 build/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	mkdir -p build/gds
 	rm -f $@ build/gds/$*.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null \
 	    || { tail -n 20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -n 20 build/gds/$*.log; exit 1; }
+	@! grep -q '^Error' build/gds/$*.log || { grep '^Error' build/gds/$*.log; rm -f $@; exit 1; }
 
 # ============================================================================
 # Layout pictures

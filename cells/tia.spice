@@ -54,18 +54,20 @@ xmleg2      ib_stage2  pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8 
 * mode stays where the high range puts it.
 xmleg_sink  leg_sink   pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=24   l=1     nf=12 ad=3.48   as=4.06   pd=27.48  ps=32.06
 xmsw_sink   sink_bias  high_range leg_sink   vdd_sw     sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink_ref  sink_bias  sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=8    l=0.5   nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+xmsink_ref  sink_bias  sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=8    l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xmsink_off  sink_bias  high_range vss        vss        sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-xmsink_p    mid_p      sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=30   l=0.5   nf=15 ad=4.64   as=4.64   pd=36.64  ps=36.64
-xmsink_n    mid_n      sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=30   l=0.5   nf=15 ad=4.64   as=4.64   pd=36.64  ps=36.64
+* 7.5x, sized with the first stage's load resistors
+xmsink_p    mid_p      sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=60   l=0.5   nf=15 ad=9.28   as=8.12   pd=68.64  ps=60.06
+xmsink_n    mid_n      sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=60   l=0.5   nf=15 ad=9.28   as=8.12   pd=68.64  ps=60.06
 
 * ============================================================================
 * Gain stages
 * ============================================================================
 
 * The photodiode side drives inn, so outp - outn rises with the photocurrent.
-xstage1     vdd_sw     vss        in_rep     in         mid_p      mid_n      ib_stage1  tia_stage
+* The first stage is the low-noise one; the second keeps the plain stage.
+xstage1     vdd_sw     vss        in_rep     in         mid_p      mid_n      ib_stage1  tia_input
 xstage2     vdd_sw     vss        mid_p      mid_n      outp       outn       ib_stage2  tia_stage
 
 * ============================================================================

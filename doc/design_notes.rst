@@ -241,8 +241,13 @@ Figures come from the link bench.
 6. TIA
 ------
 
-Figures come from the tia_block bench, and for 6.2 from the tia_loop
-bench.
+Figures in 6.1 to 6.6 come from the tia_block bench, and for 6.2 from the
+tia_loop bench. Entries 6.7 to 6.11 come from ``signoff sim
+signoff/lomfiberfrontend.toml`` with the noise, tia_loop, tia_ac and
+decision benches. While the first stage was sized, the TIA was simulated
+as its schematic, from a copy of that configuration which lists the
+schematic in place of the drawn cell and is not committed; the figures of
+6.10 are on the extracted TIA.
 
 6.1 Noise over the limit at 5 mS a side
    With the planned 5 mS a side the TIA alone gave more than 250 nA rms,
@@ -284,6 +289,100 @@ bench.
    corners, from common-mode drift against ideal source currents. The
    step-response bench applies a differential step, which is what the
    negative-impedance pairs must settle.
+
+6.7 Noise over the limit to exactly 250 MHz
+   Integrated to exactly 250 MHz, the noise bench gave 240.4, 238.7 and
+   248.8 nA at tt, ss_cold and ff_hot, and 272.4 nA at ff_hot and 1.62 V
+   (extracted). A ``.noise`` with the contribution of each device at
+   ff_hot and 1.62 V put 50 % of the noise power in the first stage's
+   input pair, 17 % in the feedback pair behind it, 5 % in its
+   negative-impedance sources and 12 % in its four resistors. RF_high gave
+   7 % and the photodiode model's 20 ohm 2 %. The first stage therefore
+   sets the f^2 part, its feedback pair included: that device's noise
+   reaches the input through the admittance at xp over gm1 times gm2.
+
+6.8 Input pair doubled in the shared stage
+   Both stages got twice the pair (320/0.25 um a side on a 35x tail) and
+   half the drain resistor (res_high_po_5p73), which keeps xp at its DC
+   level. With the stage's feedback resistor unchanged the noise fell to
+   230.6 nA at ff_hot and 1.62 V, but the loop gain rose 3.5 dB and the
+   high-range phase margin fell to 31.7 degrees at ff_hot (schematic). A
+   feedback resistor of 1.63 kohm restored the loop gain, and the margin
+   still fell to 45.2 degrees while the noise returned to 248.3 nA. The
+   second stage's pair, twice as wide, loaded the first stage's output
+   and halved the stage's bandwidth (705 to 329 MHz at tt, one stage
+   driving another), and the feedback pair's noise did not fall, because
+   the admittance at xp grows with gm1.
+
+6.9 First stage as a cell of its own
+   The first stage became its own cell, tia_input, so that the second
+   stage keeps its pair and its load on the first stage. With only the
+   pair and its tail doubled (feedback resistor 1.63 kohm) the high-range
+   margin was 57.9 to 67.4 degrees, and the noise 251.6 nA at ff_hot and
+   1.62 V, now with 25 % of the power in the feedback pair.
+
+6.10 Feedback pair at three times the current
+   The feedback pair of tia_input runs at 1.28 mA (16x tail, 72/0.15 um a
+   side), with 0.51 kohm loads and a 0.97 kohm feedback resistor, so that
+   the stage's gain stays at the second stage's 15.7 dB. The input pair is
+   320/0.18 um a side at 1.4 mA: 480 um or 25 % more current each gained
+   only 4 to 6 nA on the schematic, and L = 0.18 um gained 7 nA. The
+   extracted TIA gives the figures below (the noise at the crossings from
+   ``signoff sim crossings/lomfiberfrontend.toml noise``), against the
+   previous TIA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+        - Before, worst
+      * - Noise, 1 kHz to 250 MHz (nA)
+        - 171.0
+        - 167.5
+        - 181.9
+        - 248.8
+      * - Noise at 1.62 V (nA)
+        - 179.6
+        - 167.5
+        - 196.0
+        - 272.4
+      * - Noise at the decision (nA)
+        - 356.2
+        - 238.9
+        - 447.3
+        - 679.7
+      * - Phase margin, high and low range (deg)
+        - 67.2, 71.2
+        - 74.3, 83.9
+        - 66.5, 68.7
+        - 52.6, 63.6
+      * - Transimpedance (dBohm), bandwidth (MHz)
+        - 67.4, 531
+        - 68.3, 328
+        - 66.1, 626
+        - 66.1, 360
+      * - TIA supply current (mA), tia_block
+        - 6.0
+        - 3.9
+        - 8.5
+        - about 4, tt
+
+   The worst crossing is ff, 85 C and 1.62 V at 196.0 nA. The active
+   power is 17.9 mW at tt and 26.2 mW at ff_hot, and the sleep current
+   13.6 uA at tt and 19.1 uA at ff_hot (18.8 uA before). The noise at the
+   decision still misses its 260 nA at tt and ff_hot, because the chain
+   runs to 306 to 352 MHz, which the band limit must cut. The planted
+   doubled TIA bias now takes the high-range margin to 28.9 to 36.5
+   degrees (extracted), against 66.5 to 74.3 without it.
+
+6.11 Low-range common mode of the first stage
+   In the low range the sinks at the first stage's outputs drew 300 uA
+   from loads now 0.51 kohm, which left those outputs 0.13 V above their
+   high-range level at tt (1.547 against 1.417 V). The sinks are now 7.5x,
+   600 uA, which puts them at 1.420 V.
 
 7. Post-amplifier layout
 ------------------------
@@ -381,6 +480,45 @@ receiver's benches on the extracted TIA.
    Magic exits 0 when a script stops on an error, so the make rule found
    the previous GDS and went on. The rule removes the GDS and the folded
    netlist before it runs Magic.
+
+8.11 Input stage drawn
+   tia_input is drawn as a second subcell, 40.6 um wide, with the second
+   stage 15.4 um further right and the outer ring widened to match. The
+   input pair is one row of 66 fingers of 10/0.18 um, 32 finger pairs in
+   the order A B B A about the centre with a dummy at each end, and the
+   feedback pair 26 fingers of 6/0.15 um in the same order. The bias
+   mirror is 108 fingers of 4/0.5 um in three rows with the reference in
+   the middle of the bottom row. The pair keeps the gain stage's height,
+   so the input rails meet both stages' gate rows. The TIA's area is
+   13264 um2 (12517 before), and ``signoff run signoff/tia.toml -j 2``
+   passed with 286 MHz at ss_cold, 66.2 dBohm at ff_hot and ringing of
+   0.005 % at most.
+
+8.12 Areas with a k suffix
+   Magic writes a merged node's area or perimeter of 1000 or more as, for
+   example, ``1.23594k``, and the folding procedure stopped on it after
+   the GDS was written, so the build went on without the folded netlist.
+   The suffix is read as a power of ten, and the make rule fails on any
+   error in Magic's log.
+
+8.13 Sink drains on the vss bus
+   With the low-range sinks on fingers of 4/0.5 um their drain stripes
+   reached the bias ring's vss bus, and LVS found sink_bias and mid_p on
+   vss. The bus is 0.4 um lower.
+
+8.14 N-diffusion too far from a p-tap
+   Magic's LU.2 found 51 points of the input stage more than 15 um from a
+   p-tap, because its ring alone is too far from the middle of the pair
+   and of the feedback pair. Two p-tap strips cross the stage, between the
+   mirror and the pair and between the feedback resistors and the loads.
+   The mirror moved down 2 um and the loads up 1.5 um to make room.
+
+8.15 Metal1 spacing at two vss links
+   A vss link from the second stage's ring to the bias ring met the ring
+   beside the end of its contact strip (met1.2), and was dropped because
+   that ring reaches the outer ring on metal2. The via of the bias ring's
+   link to the outer ring sat 0.04 um from the lowered bus, and was moved
+   onto it.
 
 9. Real-number model
 --------------------

@@ -240,6 +240,21 @@ proc ring {name kind x1 y1 x2 y2} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
+# A p-tap line along y from x1 to x2, drawn as one side of the kit's guard
+# ring, with metal1 over its whole length.
+proc tap_strip {x1 x2 y} {
+    box values [grid $x1]um [grid [expr {$y - 0.085}]]um [grid $x2]um [grid [expr {$y + 0.085}]]um
+    paint li
+    box values [grid [expr {$x1 + 0.3}]]um [grid [expr {$y - 0.085}]]um [grid [expr {$x2 - 0.3}]]um [grid [expr {$y + 0.085}]]um
+    paint psc
+    box values [grid $x1]um [grid [expr {$y - 0.085}]]um [grid $x2]um [grid [expr {$y + 0.085}]]um
+    paint psd
+    rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.36}]} {
+        square mcon $x $y 0.085
+    }
+}
+
 # ============================================================================
 # Gain stage: devices
 # ============================================================================
@@ -493,6 +508,278 @@ pin outn m3 -6.7 48.3 -6.3 48.8 6
 pin ib   m2 -13.6 5.09 -13.1 5.41 7
 
 # ============================================================================
+# Input stage: devices
+# ============================================================================
+# The first stage follows the gain stage's floorplan, widened about x0. Its
+# bias mirror has fingers of 4/0.5, its pair 66 fingers of 10/0.18 and its
+# feedback pair 26 fingers of 6/0.15. The negative-impedance devices and
+# the source capacitor are the gain stage's cells.
+
+mos      tia_input_bias sky130_fd_pr__nfet_01v8 4  0.5  36 botc 0
+mos      tia_input_pair sky130_fd_pr__nfet_01v8 10 0.18 66
+mos      tia_input_fb   sky130_fd_pr__nfet_01v8 6  0.15 26
+resistor tia_input_rd   sky130_fd_pr__res_high_po_5p73 3.75
+resistor tia_input_rf   sky130_fd_pr__res_high_po_1p41 3.0
+resistor tia_input_rl   sky130_fd_pr__res_high_po_2p85 3.1
+set input_ring [ring tia_input_ring p -12.6 -7.1 28.0 48.1]
+
+# ============================================================================
+# Input stage: floorplan
+# ============================================================================
+# Three mirror rows at the bottom, the pair above them at the gain stage's
+# height, so that its gate rows meet the same input rails, then the
+# feedback pair between the negative-impedance devices, the feedback
+# resistors and the loads. Columns on metal3: xp at x0 - 9.0, outn at
+# x0 - 7.7, outp at x0 + 7.7 and xn at x0 + 9.0. The stage is too wide for
+# its ring alone to hold every n-diffusion within 15 um of a p-tap, so two
+# tap strips cross it, below the pair and below the loads.
+
+load tia_input
+set x0 7.7
+set input_rows {in_rowC -3.5 in_rowB 2.0 in_rowA 7.5}
+foreach {row y} $input_rows {
+    place $row tia_input_bias $x0 $y
+}
+place in_pair  tia_input_pair $x0 $yP
+place in_fb    tia_input_fb   $x0 $yF
+place in_nic_a tia_stage_nic  [expr {$x0 - 12.0}] $yN
+place in_nic_b tia_stage_nic  [expr {$x0 + 12.0}] $yN
+place in_rf_p  tia_input_rf   $x0 31.8  90
+place in_rf_n  tia_input_rf   $x0 34.2  90
+place in_rd_p  tia_input_rd   [expr {$x0 - 10.5}] 41.655
+place in_rl_n  tia_input_rl   [expr {$x0 - 4.5}]  41.63
+place in_rl_p  tia_input_rl   [expr {$x0 + 4.5}]  41.63
+place in_rd_n  tia_input_rd   [expr {$x0 + 10.5}] 41.655
+place in_cnic  tia_stage_cnic $x0 18.5
+place in_ring  tia_input_ring {*}$input_ring
+
+set x_xp   [expr {$x0 - 9.0}]
+set x_outn [expr {$x0 - 7.7}]
+set x_outp [expr {$x0 + 7.7}]
+set x_xn   [expr {$x0 + 9.0}]
+
+# ============================================================================
+# Input stage: bias mirror
+# ============================================================================
+# 108 fingers of 4/0.5 in three rows of 36, all on ib, with the drains of
+# each finger pair on the odd regions:
+#   row A: nic_p, 16 pairs of the tail, nic_n
+#   row B: 18 pairs of the tail
+#   row C: 8 pairs of the feedback tail, the reference, one pair of the
+#          tail and 8 more of the feedback tail
+
+set even [range_of 0 36]
+foreach {row y} $input_rows {
+    foreach j $even {
+        set x [rx $row $j]
+        rect m1 [expr {$x - 0.115}] [expr {$y - 2.5}] [expr {$x + 0.115}] [expr {$y - 1.9}]
+    }
+    rect m1 -12.6 [expr {$y - 2.9}] 28.0 [expr {$y - 2.4}]
+    gate_bar $row [range_of 0 35 1] top -11.36 [expr {[fx $row 35] + 0.145}]
+    via1 -11.2 [gy $row top]
+}
+vwire m2 -11.2 -2.95 [gy in_rowA top] 0.32
+
+# row A: negative-impedance sources at the ends, tail between
+strap in_rowA hi {1} [rx in_rowA 1] [rx in_rowA 1]
+strap in_rowA hi {35} [rx in_rowA 35] [rx in_rowA 35]
+strap in_rowA lo [range_of 3 33] [rx in_rowA 3] [rx in_rowA 33]
+
+# row B: tail
+strap in_rowB lo [range_of 1 35] [rx in_rowB 1] [rx in_rowB 35]
+
+# row C: feedback tail, the reference diode on ib, one pair of the tail
+strap in_rowC lo [concat [range_of 1 15] [range_of 21 35]] [rx in_rowC 1] [rx in_rowC 35]
+strap in_rowC hi {17} -11.2 [rx in_rowC 17]
+strap in_rowC mid {19} [rx in_rowC 19] [rx in_rowC 19]
+
+# ============================================================================
+# Input stage: input pair
+# ============================================================================
+# 66 fingers of 10/0.18: a dummy at each end, and 32 finger pairs in the
+# order A B B A A B B A ... about the centre. A (inp) takes its gates from
+# the top, B (inn) from the bottom. The tail lies between every pair.
+
+set fingers_a {}
+set fingers_b {}
+set drains_a {}
+set drains_b {}
+for {set k 1} {$k <= 32} {incr k} {
+    if {$k % 4 == 0 || $k % 4 == 1} {
+        lappend fingers_a [expr {2 * $k - 1}] [expr {2 * $k}]
+        lappend drains_a [expr {2 * $k}]
+    } else {
+        lappend fingers_b [expr {2 * $k - 1}] [expr {2 * $k}]
+        lappend drains_b [expr {2 * $k}]
+    }
+}
+set tails [concat 0 [range_of 1 65] 66]
+
+gate_bar in_pair $fingers_a top -11.16 [expr {[fx in_pair 64] + 0.145}]
+gate_bar in_pair $fingers_b bottom -11.16 [expr {[fx in_pair 64] + 0.145}]
+dummy_gate in_pair 0 0 top
+dummy_gate in_pair 65 66 top
+
+tap_regions in_pair $drains_a [expr {$yP + 3.8}]
+hwire m2 [expr {$yP + 3.8}] [rx in_pair 2] [rx in_pair 64] 0.32
+tap_regions in_pair $drains_b [expr {$yP + 3.0}]
+hwire m2 [expr {$yP + 3.0}] [rx in_pair 2] [rx in_pair 64] 0.32
+foreach dy {-2.2 -3.0 -3.8} {
+    tap_regions in_pair $tails [expr {$yP + $dy}]
+    hwire m2 [expr {$yP + $dy}] [rx in_pair 0] [rx in_pair 66] 0.32
+}
+
+# tail down to the mirror; the middle column reaches row C
+foreach dx {-9.48 0.79 9.48} {
+    set x [expr {$x0 + $dx}]
+    set bottom [expr {$dx == 0.79 ? -3.5 : 1.45}]
+    vwire m3 $x $bottom [expr {$yP - 3.0}] 0.5
+    via2 $x 6.95
+    via2 $x 1.45
+    if {$dx == 0.79} {
+        via2 $x -3.5
+    }
+    foreach dy {-3.0 -3.8} {
+        via2 $x [expr {$yP + $dy}]
+    }
+}
+
+# ============================================================================
+# Input stage: feedback and negative-impedance pairs
+# ============================================================================
+# The feedback pair has 26 fingers of 6/0.15: a dummy at each end and 12
+# finger pairs in the order A B B A A B B A A B B A, each pair sharing its
+# drain. A (outp, gate xp) takes its gates from the top, B from the bottom.
+
+set fb_a {}
+set fb_b {}
+set fb_drains_a {}
+set fb_drains_b {}
+for {set q 0} {$q < 12} {incr q} {
+    if {$q % 4 == 0 || $q % 4 == 3} {
+        lappend fb_a [expr {2 * $q + 1}] [expr {2 * $q + 2}]
+        lappend fb_drains_a [expr {2 * $q + 2}]
+    } else {
+        lappend fb_b [expr {2 * $q + 1}] [expr {2 * $q + 2}]
+        lappend fb_drains_b [expr {2 * $q + 2}]
+    }
+}
+
+gate_bar in_fb $fb_a top [expr {$x_xp - 0.16}] [expr {[fx in_fb 24] + 0.145}]
+gate_bar in_fb $fb_b bottom [expr {[fx in_fb 1] - 0.145}] [expr {$x_xn + 0.16}]
+dummy_gate in_fb 0 0 top
+dummy_gate in_fb 25 26 top
+
+gate_bar in_nic_a {1 2} top [expr {[fx in_nic_a 1] - 0.145}] [expr {$x_outn + 0.16}]
+gate_bar in_nic_b {1 2} top [expr {$x_outp - 0.16}] [expr {[fx in_nic_b 2] + 0.145}]
+foreach device {in_nic_a in_nic_b} {
+    dummy_gate $device 0 0 top
+    dummy_gate $device 3 4 top
+}
+
+# feedback tail
+tap_regions in_fb [concat 0 [range_of 1 25] 26] 29.0
+hwire m2 29.0 [expr {$x0 - 12.6}] [expr {$x0 + 12.6}] 0.32
+
+# outputs
+tap_regions in_fb $fb_drains_a 24.5
+via1 [rx in_nic_a 2] 24.5
+hwire m2 24.5 [rx in_nic_a 2] $x_outp 0.32
+tap_regions in_fb $fb_drains_b 25.3
+via1 [rx in_nic_b 2] 25.3
+hwire m2 25.3 $x_outn [rx in_nic_b 2] 0.32
+
+# negative-impedance sources
+tap_regions in_nic_a {0 1 3 4} 27.2
+hwire m2 27.2 [expr {$x0 - 13.43}] [rx in_nic_a 4] 0.32
+tap_regions in_nic_b {0 1 3 4} 27.2
+hwire m2 27.2 [rx in_nic_b 0] [expr {$x0 + 13.43}] 0.32
+
+# feedback tail and negative-impedance sources up from the mirror
+foreach dx {-12.6 12.6} {
+    set x [expr {$x0 + $dx}]
+    vwire m3 $x -4.05 29.0 0.4
+    via2 $x -4.05
+    via2 $x 29.0
+}
+foreach dx {-13.43 13.43} {
+    set x [expr {$x0 + $dx}]
+    vwire m3 $x 8.05 27.2 0.4
+    via2 $x 8.05
+    via2 $x 27.2
+    via3 $x 18.5
+}
+
+# source capacitor: top plate nic_p, bottom plate nic_n
+hwire m4 18.5 [expr {$x0 - 13.43}] [expr {$x0 - 2.0}] 0.6
+hwire m4 18.5 [expr {$x0 + 2.3}] [expr {$x0 + 13.43}] 0.6
+
+# ============================================================================
+# Input stage: loads and feedback resistors
+# ============================================================================
+
+vwire m3 $x_xp [expr {$yP + 3.8}] 38.5 0.4
+via2 $x_xp [expr {$yP + 3.8}]
+via12 $x_xp 30.275
+vwire m3 $x_xn [expr {$yP + 3.0}] 38.5 0.4
+via2 $x_xn [expr {$yP + 3.0}]
+via12 $x_xn 23.725
+
+vwire m3 $x_outp 24.5 48.6 0.4
+via2 $x_outp 24.5
+via12 $x_outp 28.275
+vwire m3 $x_outn 25.3 48.6 0.4
+via2 $x_outn 25.3
+via12 $x_outn 28.275
+
+# feedback resistors across the middle
+foreach {y left right} [list 31.8 $x_xp $x_outp 34.2 $x_outn $x_xn] {
+    foreach {x end} [list $left -2.56 $right 2.56] {
+        via1 [expr {$x0 + $end}] $y
+        via2 $x $y
+        hwire m2 $y $x [expr {$x0 + $end}] 0.32
+    }
+}
+
+# load bottoms
+via12 $x_xp 38.5
+via12 $x_xn 38.5
+foreach {x load} [list $x_outn -4.5 $x_outp 4.5] {
+    via2 $x 38.5
+    via1 [expr {$x0 + $load}] 38.5
+    hwire m2 38.5 $x [expr {$x0 + $load}] 0.32
+}
+
+# load tops to vdd
+foreach dx {-10.5 -4.5 4.5 10.5} {
+    via1 [expr {$x0 + $dx}] 44.5
+}
+hwire m2 44.5 -13.6 29.0 0.5
+
+# p-tap strips to the ring's sides
+foreach y {11.1 36.3} {
+    tap_strip -12.6 28.0 $y
+}
+
+# ============================================================================
+# Input stage: ports
+# ============================================================================
+
+via1 -11.0 [gy in_pair top]
+hwire m2 [gy in_pair top] -13.6 -11.0 0.32
+via1 -11.0 [gy in_pair bottom]
+hwire m2 [gy in_pair bottom] -13.6 -11.0 0.32
+hwire m2 5.25 -13.6 -11.2 0.32
+
+pin vdd  m2 -13.6 44.25 -13.1 44.75 1
+pin vss  m1 -12.715 20.0 -12.485 21.0 2
+pin inp  m2 -13.6 [expr {[gy in_pair top] - 0.16}] -13.1 [expr {[gy in_pair top] + 0.16}] 3
+pin inn  m2 -13.6 [expr {[gy in_pair bottom] - 0.16}] -13.1 [expr {[gy in_pair bottom] + 0.16}] 4
+pin outp m3 [expr {$x_outp - 0.2}] 48.3 [expr {$x_outp + 0.2}] 48.8 5
+pin outn m3 [expr {$x_outn - 0.2}] 48.3 [expr {$x_outn + 0.2}] 48.8 6
+pin ib   m2 -13.6 5.09 -13.1 5.41 7
+
+# ============================================================================
 # TIA: devices
 # ============================================================================
 
@@ -509,11 +796,14 @@ set switch_ring [ring tia_switch_ring n -41.5 9.2 -20.8 26.7]
 # The two stages side by side, the feedback network on the left of the
 # first stage, the bias and supply header above, and the replica capacitor
 # below. The outputs of each stage leave on metal4 rails above the stages:
-# mid_p 49.4, mid_n 50.2, outn 51.0 and outp 51.8.
+# mid_p 49.4, mid_n 50.2, outn 51.0 and outp 51.8. The second stage sits at
+# s2, and the wires between the stages are placed from it.
+
+set s2 46.4
 
 load tia
-place stage1 tia_stage 0  0
-place stage2 tia_stage 31 0
+place stage1 tia_input 0   0
+place stage2 tia_stage $s2 0
 
 # ============================================================================
 # TIA: feedback network
@@ -605,39 +895,39 @@ via2 -17.0 22.975
 # TIA: stage outputs
 # ============================================================================
 
-hwire m4 51.8 -43.0 37.5 0.4
-hwire m4 51.0 $xb2 24.5 0.4
-hwire m4 50.2 -6.5 16.0 0.4
-hwire m4 49.4 6.5 15.0 0.4
-foreach {x y} {6.5 49.4 -6.5 50.2 24.5 51.0 37.5 51.8} {
+hwire m4 51.8 -43.0 [expr {$s2 + 6.5}] 0.4
+hwire m4 51.0 $xb2 [expr {$s2 - 6.5}] 0.4
+hwire m4 50.2 0.0 [expr {$s2 - 15.0}] 0.4
+hwire m4 49.4 2.0 [expr {$s2 - 16.0}] 0.4
+foreach {x y} [list 15.4 49.4 0.0 50.2 [expr {$s2 - 6.5}] 51.0 [expr {$s2 + 6.5}] 51.8] {
     vwire m3 $x 48.6 $y 0.4
     via3 $x $y
 }
 
 # mid_p and mid_n down to the second stage
-foreach {x y} {15.0 22.975 16.0 12.425} {
-    via3 $x [expr {$x == 15.0 ? 49.4 : 50.2}]
-    vwire m3 $x $y [expr {$x == 15.0 ? 49.4 : 50.2}] 0.4
+foreach {x rail y} [list [expr {$s2 - 16.0}] 49.4 22.975 [expr {$s2 - 15.0}] 50.2 12.425] {
+    via3 $x $rail
+    vwire m3 $x $y $rail 0.4
     via2 $x $y
-    hwire m2 $y $x 17.4 0.32
+    hwire m2 $y $x [expr {$s2 - 13.6}] 0.32
 }
 
 # ============================================================================
 # TIA: bias nfets
 # ============================================================================
 # One p-tap ring above the stages holds the sink mirror for the low range
-# (15 + 4 + 15 fingers of 2/0.5, sink_p at the left end, sink_n at the
+# (15 + 2 + 15 fingers of 4/0.5, sink_p at the left end, sink_n at the
 # right), the ib reference with the pbias source, and the small switches.
 # The switches have their drains on metal3 and their gates on metal2.
 
-mos tia_sink   sky130_fd_pr__nfet_01v8 2 0.5  34 botc 0
+mos tia_sink   sky130_fd_pr__nfet_01v8 4 0.5  32 botc 0
 mos tia_nref   sky130_fd_pr__nfet_01v8 4 1    5  botc 0
 mos tia_small1 sky130_fd_pr__nfet_01v8 1 0.15 1  botc 0
 mos tia_small2 sky130_fd_pr__nfet_01v8 2 0.15 1  botc 0
 set nbias_ring [ring tia_nbias_ring p -10.5 53.0 39.0 60.6]
 
 load tia
-place sink     tia_sink   5.0  56.5
+place sink     tia_sink   5.0  57.0
 place nref     tia_nref   27.0 57.6
 place sink_off tia_small1 21.5 56.5
 place ref_off  tia_small1 32.0 56.5
@@ -646,36 +936,35 @@ place high_n   tia_small1 36.8 56.5
 place nbias_ring tia_nbias_ring {*}$nbias_ring
 
 # vss: sources down to one bus across the ring
-foreach j [range_of 1 33] {
+foreach j [range_of 1 31] {
     set x [rx sink $j]
-    rect m1 [expr {$x - 0.115}] 54.9 [expr {$x + 0.115}] 55.6
+    rect m1 [expr {$x - 0.115}] 54.4 [expr {$x + 0.115}] 55.2
 }
 foreach {device j} {nref 1 nref 3 nref 5 sink_off 1 ref_off 1 off_n 1 high_n 1} {
     set x [rx $device $j]
-    rect m1 [expr {$x - 0.115}] 54.9 [expr {$x + 0.115}] [expr {[edge $device bottom] + 0.1}]
+    rect m1 [expr {$x - 0.115}] 54.4 [expr {$x + 0.115}] [expr {[edge $device bottom] + 0.1}]
 }
-rect m1 -10.5 54.6 39.0 55.1
+rect m1 -10.5 54.2 39.0 54.6
 
 # sink mirror: drains on the lower track, the diode on the upper one
-gate_bar sink [range_of 0 33 1] top [expr {[fx sink 0] - 0.145}] [expr {[fx sink 33] + 0.145}]
-tap_regions sink [range_of 0 14] 55.95
-hwire m2 55.95 [rx sink 0] [rx sink 14] 0.32
-tap_regions sink [range_of 20 34] 55.95
-hwire m2 55.95 [rx sink 20] [rx sink 34] 0.32
-tap_regions sink {16 18} 57.05
-hwire m2 57.05 [rx sink 16] 19.5 0.32
+gate_bar sink [range_of 0 31 1] top [expr {[fx sink 0] - 0.145}] [expr {[fx sink 31] + 0.145}]
+tap_regions sink [range_of 0 14] 56.45
+hwire m2 56.45 [rx sink 0] [rx sink 14] 0.32
+tap_regions sink [range_of 18 32] 56.45
+hwire m2 56.45 [rx sink 18] [rx sink 32] 0.32
+tap_regions sink {16} 57.55
+hwire m2 57.55 [rx sink 16] 19.5 0.32
 set tab [expr {[gy sink top] + 0.35}]
 rect m1 4.4 [gy sink top] 5.6 [expr {$tab + 0.16}]
 via1 5.0 $tab
-vwire m2 5.0 57.05 $tab 0.32
+vwire m2 5.0 57.55 $tab 0.32
 
 # sink drains down to the mid rails
 foreach {x y} {2.0 49.4 8.0 50.2} {
-    via2 $x 55.95
-    vwire m3 $x 55.95 $y 0.4
+    via2 $x 56.45
+    vwire m3 $x 56.45 $y 0.4
     via3 $x $y
 }
-hwire m4 49.4 2.0 6.5 0.4
 
 # reference: ib diode at the left end, pbias on the upper track
 gate_bar nref {0 1 2 3 4} top [expr {[rx nref 0] - 0.115}] [expr {[fx nref 4] + 0.145}]
@@ -778,14 +1067,15 @@ foreach x {-12.0 -6.0 0.0 6.0 12.0} {
         via23 $x $y
     }
 }
-rect m4 -16.0 60.8 52.0 64.8
+rect m4 -16.0 60.8 [expr {$s2 + 11.0}] 64.8
 
-# vdd_sw drops into the stages
-foreach x {-10.0 0.0 10.0 21.0 29.5 41.0} {
+# vdd_sw drops into the stages, clear of their output columns
+foreach x [list -10.0 5.0 11.0 24.0 [expr {$s2 - 5.4}] [expr {$s2 - 1.5}] [expr {$s2 + 10.0}]] {
+    set y [expr {$x < 30 ? 44.5 : 43.5}]
     via3 $x 61.2
-    vwire m3 $x 61.2 43.5 0.6
-    via2 [expr {$x - 0.2}] 43.5
-    via2 [expr {$x + 0.2}] 43.5
+    vwire m3 $x 61.2 $y 0.6
+    via2 [expr {$x - 0.2}] $y
+    via2 [expr {$x + 0.2}] $y
 }
 
 # ============================================================================
@@ -874,14 +1164,15 @@ via2 -14.6 5.25
 hwire m2 5.25 -14.6 -13.6 0.32
 
 # ib_stage2 from row 2 down the gap between the stages
+set x_ib2 [expr {$s2 - 17.0}]
 via2 27.0 68.05
 vwire m3 27.0 68.05 61.3 0.4
 via2 27.0 61.3
-hwire m2 61.3 14.0 27.0 0.32
-via2 14.0 61.3
-vwire m3 14.0 61.3 5.25 0.4
-via2 14.0 5.25
-hwire m2 5.25 14.0 17.4 0.32
+hwire m2 61.3 27.0 $x_ib2 0.32
+via2 $x_ib2 61.3
+vwire m3 $x_ib2 61.3 5.25 0.4
+via2 $x_ib2 5.25
+hwire m2 5.25 $x_ib2 [expr {$s2 - 13.6}] 0.32
 
 # sink_bias from sw_sink over the top and down to the sink diode
 via12 [rx sw_sink 0] 72.2
@@ -890,7 +1181,7 @@ via2 [rx sw_sink 0] 75.0
 hwire m2 75.0 19.5 [rx sw_sink 0] 0.32
 via2 19.5 75.0
 vwire m3 19.5 75.0 56.3 0.4
-via2 19.5 57.05
+via2 19.5 57.55
 
 # high_range: high_p drain to the rail below and to the sw_sink gate
 via12 [rx high_p 0] 68.6
@@ -960,7 +1251,7 @@ hwire m4 -32.5 -49.05 53.05 1.0
 
 # vss: stage rings to the bias ring, the feedback ring to the first stage
 foreach x {-4.5 26.0} {
-    vwire m1 $x 46.6 53.0 0.5
+    vwire m1 $x 48.1 53.0 0.5
 }
 via1 -24.5 33.5
 via1 -12.6 33.5
@@ -970,27 +1261,27 @@ hwire m2 33.5 -24.5 -12.6 0.32
 via1 -20.8 26.0
 hwire m2 26.0 -20.8 -15.5 0.32
 via23 -15.5 26.0
-vwire m4 -15.5 26.0 43.5 0.4
-via23 -15.5 43.5
-hwire m2 43.5 -15.5 -13.6 0.32
+vwire m4 -15.5 26.0 44.5 0.4
+via23 -15.5 44.5
+hwire m2 44.5 -15.5 -13.6 0.32
 
 # ============================================================================
 # TIA: guard ring
 # ============================================================================
 
-set outer_ring [ring tia_outer_ring p -52.0 -35.5 56.5 79.0]
+set outer_ring [ring tia_outer_ring p -52.0 -35.5 63.0 79.0]
 load tia
 place outer_ring tia_outer_ring {*}$outer_ring
 
 via1 -52.0 38.0
 via1 -37.5 38.0
 hwire m2 38.0 -52.0 -37.5 0.32
-via1 39.0 54.0
-via1 56.5 54.0
-hwire m2 54.0 39.0 56.5 0.32
-via1 43.6 20.0
-via1 56.5 20.0
-hwire m2 20.0 43.6 56.5 0.32
+via1 39.0 54.4
+via1 63.0 54.4
+hwire m2 54.4 39.0 63.0 0.32
+via1 [expr {$s2 + 12.6}] 20.0
+via1 63.0 20.0
+hwire m2 20.0 [expr {$s2 + 12.6}] 63.0 0.32
 
 # ============================================================================
 # TIA: ports
@@ -1027,9 +1318,11 @@ proc fold_fingers {source target} {
             lappend others $line
             continue
         }
+        # Magic writes large areas and perimeters with a k suffix.
         set values [dict create]
         foreach pair $rest {
             lassign [split $pair =] key value
+            regsub {k$} $value e3 value
             dict set values $key $value
         }
 
