@@ -323,7 +323,7 @@ schematic in place of the drawn cell and is not committed; the figures of
 
 6.10 Feedback pair at three times the current
    The feedback pair of tia_input runs at 1.28 mA (16x tail, 72/0.15 um a
-   side), with 0.51 kohm loads and a 0.97 kohm feedback resistor, so that
+   side), with 0.50 kohm loads and a 0.97 kohm feedback resistor, so that
    the stage's gain stays at the second stage's 15.7 dB. The input pair is
    320/0.18 um a side at 1.4 mA: 480 um or 25 % more current each gained
    only 4 to 6 nA on the schematic, and L = 0.18 um gained 7 nA. The
@@ -374,13 +374,18 @@ schematic in place of the drawn cell and is not committed; the figures of
    power is 17.9 mW at tt and 26.2 mW at ff_hot, and the sleep current
    13.6 uA at tt and 19.1 uA at ff_hot (18.8 uA before). The noise at the
    decision still misses its 260 nA at tt and ff_hot, because the chain
-   runs to 306 to 352 MHz, which the band limit must cut. The planted
-   doubled TIA bias now takes the high-range margin to 28.9 to 36.5
-   degrees (extracted), against 66.5 to 74.3 without it.
+   runs to 306 to 352 MHz, which the band limit must cut. The model bench
+   gives a sensitivity of -20.2, -22.1 and -19.1 dBm at tt, ss_cold and
+   ff_hot (-18.6, -20.6 and -17.5 before), with its bandwidth within
+   1.8 % of the transistors. Both eyes, the offset (6.7 mV at 3 sigma over
+   30 samples at tt), the offset loop's margin and settling and the power
+   rows hold at every corner, and the link bench received 127 bits at tt.
+   The planted doubled TIA bias now takes the high-range margin to 28.9
+   to 36.5 degrees (extracted), against 66.5 to 74.3 without it.
 
 6.11 Low-range common mode of the first stage
    In the low range the sinks at the first stage's outputs drew 300 uA
-   from loads now 0.51 kohm, which left those outputs 0.13 V above their
+   from loads now 0.50 kohm, which left those outputs 0.13 V above their
    high-range level at tt (1.547 against 1.417 V). The sinks are now 7.5x,
    600 uA, which puts them at 1.420 V.
 
