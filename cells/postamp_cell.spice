@@ -45,9 +45,10 @@ xrn   vdd  outn vss       sky130_fd_pr__res_high_po_1p41 l=1.75
 * The load and this capacitance set one pole a cell, so the chain's band
 * follows the passive corners. Two MIMs across the outputs, one each way
 * round, put a bottom plate on each side and count four times over in the
-* differential half circuit. The size holds the noise at the decision at
-* ff_hot, where the chain is widest, and the band at ss_cold pays for it.
-xcp   outp outn             sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
-xcn   outn outp             sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+* differential half circuit. The size balances the error rate at ff_hot,
+* where the chain is widest and noisiest, against the intersymbol
+* interference at ss_cold, where it is narrowest.
+xcp   outp outn             sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcn   outn outp             sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 .ends postamp_cell

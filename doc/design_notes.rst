@@ -117,6 +117,34 @@ the post-amplifier cell extracted unless an entry says schematic.
    RC, 106 MHz with fast transistors at 85 C and high RC. ff at 85 C and
    1.62 V reads 155 MHz and 250 nA.
 
+1.6 Side reset after the quieter input stage
+   With the TIA's low-noise first stage (6.9 to 6.11) the 8.75 um side
+   left the chain at 126 / 104 / 149 MHz and the noise at the decision at
+   125 / 91 / 168 nA, far inside the 260 nA row, while the model's PRBS15
+   eye at ss_cold closed without noise. The side was run again on the
+   extracted cell with the new TIA, each row of the table below from
+   ``signoff sim signoff/lomfiberfrontend.toml model decision --corner
+   tt,ss_cold,ff_hot``.
+
+   ====  =================  =================  ======================  ===================
+   Side  Chain bandwidth    Noise at decision  Sensitivity, high       Sensitivity, low
+   (um)  tt / ss / ff       tt / ss / ff       tt / ss / ff (dBm)      tt / ss / ff (uA)
+         (MHz)              (nA)
+   ====  =================  =================  ======================  ===================
+   7     160 / 130 / 189    166 / 118 / 221    -23.06 / -22.70 / -22.23  6.77 / 11.93 / 7.56
+   6.5   172 / 139 / 202    180 / 127 / 239    -22.93 / -23.08 / -21.95  6.79 / 9.81 / 7.95
+   6     184 / 147 / 216    195 / 137 / 258    -22.74 / -23.29 / -21.65  6.93 / 8.66 / 8.42
+   ====  =================  =================  ======================  ===================
+
+   The low range at ss_cold loses its eye to intersymbol interference
+   first, and the high range at ff_hot loses it to noise, so the side is
+   6.5 um, the one that meets both sensitivity rows at every corner. A
+   model run with the offset loop's gain cut to 0.4 of its fitted value
+   gained only 0.25 dB at ff_hot, so the remaining shortfall against the
+   -22.6 dBm design target at ff_hot comes from the noise and the
+   intersymbol interference of PRBS15's longer runs, not from baseline
+   wander.
+
 2. Offset loop
 --------------
 
@@ -791,6 +819,13 @@ and noise at the decision with it.
    the band shaping alone does not reach the row. The high range needs
    4.2, 2.6 and 5.4 uA, with an error rate at 2.07 uA of 10^-4.2, 10^-8.9
    and 10^-2.8.
+
+9.11 TIA pole pair beyond the model's step at ff_hot
+   Fitted only up to its bandwidth, the low-noise TIA at ff_hot fitted as
+   a pair of Q 0.23 at 2.5 GHz, the model's Nyquist frequency at its
+   200 ps step, and the bilinear transform gave an infinite gain. The
+   pair is fitted up to 1.5 times the bandwidth again (940 MHz, Q 0.49 at
+   ff_hot), and a pair at or above 0.4 over the step now stops the bench.
 
 10. Sequencer flow
 ------------------

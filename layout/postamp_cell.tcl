@@ -67,7 +67,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
 # The band-limit MIMs are square, and their placement below is derived
 # from the side, which must equal the schematic's.
 
-set capSide 8.75
+set capSide 6.5
 
 # Gate contacts of the tail and pair get no mcon from the generator, so
 # each finger is tied only where an mcon is placed below. Where two guard

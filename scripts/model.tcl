@@ -329,6 +329,7 @@ proc model::param {name value unit source} {
 
 proc model::fit_receiver {} {
     variable sources
+    variable step
     set receiver_blocks {tia postamp_cell offset_loop bias light_detector}
     foreach range {high low} {
         set table [fit::read_columns [file join [env SIGNOFF_DIR] ac_$range.txt]]
@@ -338,7 +339,13 @@ proc model::fit_receiver {} {
 
         set zt0 [fit::at $freqs $zt 10e6]
         set bandwidth [fit::bandwidth $freqs $zt 10e6]
-        lassign [fit::second_order $freqs $zt $zt0 10e6 $bandwidth] f0 q
+        # Fitted to 1.5 times the bandwidth, because up to the bandwidth alone
+        # the TIA at ff_hot fits as a low-Q pair with one pole far above the
+        # model's Nyquist frequency, where the bilinear transform fails.
+        lassign [fit::second_order $freqs $zt $zt0 10e6 [expr {1.5 * $bandwidth}]] f0 q
+        if {$f0 >= 0.4 / $step} {
+            error "the TIA's $range-range pole pair fits at [format %.4g $f0] Hz, beyond the model's step"
+        }
         param zt_$range $zt0 ohm $source
         param f0_$range $f0 Hz $source
         param q_$range $q {} $source
