@@ -126,15 +126,16 @@ the post-amplifier cell extracted unless an entry says schematic.
    ``signoff sim signoff/lomfiberfrontend.toml model decision --corner
    tt,ss_cold,ff_hot``.
 
-   ====  =================  =================  ======================  ===================
-   Side  Chain bandwidth    Noise at decision  Sensitivity, high       Sensitivity, low
-   (um)  tt / ss / ff       tt / ss / ff       tt / ss / ff (dBm)      tt / ss / ff (uA)
-         (MHz)              (nA)
-   ====  =================  =================  ======================  ===================
-   7     160 / 130 / 189    166 / 118 / 221    -23.06 / -22.70 / -22.23  6.77 / 11.93 / 7.56
-   6.5   172 / 139 / 202    180 / 127 / 239    -22.93 / -23.08 / -21.95  6.79 / 9.81 / 7.95
-   6     184 / 147 / 216    195 / 137 / 258    -22.74 / -23.29 / -21.65  6.93 / 8.66 / 8.42
-   ====  =================  =================  ======================  ===================
+   ====  ===============  ===============  ========================  ===================
+   Side  Chain bandwidth  Noise at         Sensitivity, high         Sensitivity, low
+   (um)  tt / ss / ff     decision         tt / ss / ff (dBm)        tt / ss / ff (uA)
+         (MHz)            tt / ss / ff
+                          (nA)
+   ====  ===============  ===============  ========================  ===================
+   7     160 / 130 / 189  166 / 118 / 221  -23.06 / -22.70 / -22.23  6.77 / 11.93 / 7.56
+   6.5   172 / 139 / 202  180 / 127 / 239  -22.93 / -23.08 / -21.95  6.79 / 9.81 / 7.95
+   6     184 / 147 / 216  195 / 137 / 258  -22.74 / -23.29 / -21.65  6.93 / 8.66 / 8.42
+   ====  ===============  ===============  ========================  ===================
 
    The low range at ss_cold loses its eye to intersymbol interference
    first, and the high range at ff_hot loses it to noise, so the side is
