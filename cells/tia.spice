@@ -53,13 +53,25 @@ xmleg2      ib_stage2  pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8 
 * sinks take the difference from the first stage's loads, so every common
 * mode stays where the high range puts it.
 xmleg_sink  leg_sink   pbias      vdd_sw     vdd_sw     sky130_fd_pr__pfet_01v8  w=24   l=1     nf=12 ad=3.48   as=4.06   pd=27.48  ps=32.06
-xmsw_sink   sink_bias  high_range leg_sink   vdd_sw     sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmsink_ref  sink_bias  sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=8    l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+
+* 8 um, so the leg keeps 0.39 V at ss_cold above the degenerated diode
+xmsw_sink   sink_bias  high_range leg_sink   vdd_sw     sky130_fd_pr__pfet_01v8  w=8    l=0.15  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+xmsink_ref  sink_bias  sink_bias  src_ref    vss        sky130_fd_pr__nfet_01v8  w=8    l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xmsink_off  sink_bias  high_range vss        vss        sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * 7.5x, sized with the first stage's load resistors
-xmsink_p    mid_p      sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=60   l=0.5   nf=15 ad=9.28   as=8.12   pd=68.64  ps=60.06
-xmsink_n    mid_n      sink_bias  vss        vss        sky130_fd_pr__nfet_01v8  w=60   l=0.5   nf=15 ad=9.28   as=8.12   pd=68.64  ps=60.06
+xmsink_p    mid_p      sink_bias  src_p      vss        sky130_fd_pr__nfet_01v8  w=60   l=0.5   nf=15 ad=9.28   as=9.28   pd=68.64  ps=68.64
+xmsink_n    mid_n      sink_bias  src_n      vss        sky130_fd_pr__nfet_01v8  w=60   l=0.5   nf=15 ad=9.28   as=9.28   pd=68.64  ps=68.64
+
+* About 0.28 V of source degeneration, because the sinks' drain noise enters
+* the loop at the first stage's outputs. The widths follow the current ratio,
+* so the heads take about the same share of each resistor and the ratio
+* holds over the corners. The diode's resistor is 7.9 times the sinks', not
+* 7.5, because their higher drain voltage gave the sinks 7.9x before and the
+* outputs keep that level.
+xrsink_ref  src_ref    vss        vss        sky130_fd_pr__res_high_po_0p69  l=6.83
+xrsink_p    src_p      vss        vss        sky130_fd_pr__res_high_po_5p73  l=7.05
+xrsink_n    src_n      vss        vss        sky130_fd_pr__res_high_po_5p73  l=7.05
 
 * ============================================================================
 * Gain stages

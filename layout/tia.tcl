@@ -916,48 +916,62 @@ foreach {x rail y} [list [expr {$s2 - 16.0}] 49.4 22.975 [expr {$s2 - 15.0}] 50.
 # TIA: bias nfets
 # ============================================================================
 # One p-tap ring above the stages holds the sink mirror for the low range
-# (15 + 2 + 15 fingers of 4/0.5, sink_p at the left end, sink_n at the
-# right), the ib reference with the pbias source, and the small switches.
-# The switches have their drains on metal3 and their gates on metal2.
+# (15 + 2 + 15 fingers of 4/0.5, sink_p on the left, sink_n on the right,
+# each on a diffusion of its own because the three sources are degenerated
+# apart), the ib reference with the pbias source, and the small switches.
+# The switches have their drains on metal3 and their gates on metal2. The
+# degeneration resistors stand in a ring of their own to the left.
 
-mos tia_sink   sky130_fd_pr__nfet_01v8 4 0.5  32 botc 0
-mos tia_nref   sky130_fd_pr__nfet_01v8 4 1    5  botc 0
-mos tia_small1 sky130_fd_pr__nfet_01v8 1 0.15 1  botc 0
-mos tia_small2 sky130_fd_pr__nfet_01v8 2 0.15 1  botc 0
+mos tia_sink     sky130_fd_pr__nfet_01v8 4 0.5  15 botc 0
+mos tia_sink_ref sky130_fd_pr__nfet_01v8 4 0.5  2  botc 0
+mos tia_nref     sky130_fd_pr__nfet_01v8 4 1    5  botc 0
+mos tia_small1   sky130_fd_pr__nfet_01v8 1 0.15 1  botc 0
+mos tia_small2   sky130_fd_pr__nfet_01v8 2 0.15 1  botc 0
 set nbias_ring [ring tia_nbias_ring p -10.5 53.0 39.0 60.6]
 
 load tia
-place sink     tia_sink   5.0  57.0
-place nref     tia_nref   27.0 57.6
-place sink_off tia_small1 21.5 56.5
-place ref_off  tia_small1 32.0 56.5
-place off_n    tia_small2 34.5 56.5
-place high_n   tia_small1 36.8 56.5
+place sink_p   tia_sink     -2.905 57.0
+place sink_ref tia_sink_ref 4.6    57.0
+place sink_n   tia_sink     12.105 57.0
+place nref     tia_nref     27.0   57.6
+place sink_off tia_small1   21.5   56.5
+place ref_off  tia_small1   32.0   56.5
+place off_n    tia_small2   34.5   56.5
+place high_n   tia_small1   36.8   56.5
 place nbias_ring tia_nbias_ring {*}$nbias_ring
 
 # vss: sources down to one bus across the ring
-foreach j [range_of 1 31] {
-    set x [rx sink $j]
-    rect m1 [expr {$x - 0.115}] 54.4 [expr {$x + 0.115}] 55.2
-}
 foreach {device j} {nref 1 nref 3 nref 5 sink_off 1 ref_off 1 off_n 1 high_n 1} {
     set x [rx $device $j]
     rect m1 [expr {$x - 0.115}] 54.4 [expr {$x + 0.115}] [expr {[edge $device bottom] + 0.1}]
 }
 rect m1 -10.5 54.2 39.0 54.6
 
-# sink mirror: drains on the lower track, the diode on the upper one
-gate_bar sink [range_of 0 31 1] top [expr {[fx sink 0] - 0.145}] [expr {[fx sink 31] + 0.145}]
-tap_regions sink [range_of 0 14] 56.45
-hwire m2 56.45 [rx sink 0] [rx sink 14] 0.32
-tap_regions sink [range_of 18 32] 56.45
-hwire m2 56.45 [rx sink 18] [rx sink 32] 0.32
-tap_regions sink {16} 57.55
-hwire m2 57.55 [rx sink 16] 19.5 0.32
-set tab [expr {[gy sink top] + 0.35}]
-rect m1 4.4 [gy sink top] 5.6 [expr {$tab + 0.16}]
-via1 5.0 $tab
-vwire m2 5.0 57.55 $tab 0.32
+# sink mirror: sources on the bottom track, drains above them, sink_bias
+# on the upper track, and one gate bar over the three devices. sink_p has
+# its drains on the even regions and sink_n on the odd ones, so the two are
+# mirrored about the diode with a drain at each outer end.
+gate_bar sink_p [range_of 0 14 1] top [expr {[fx sink_p 0] - 0.145}] [expr {[fx sink_n 14] + 0.145}]
+gate_bar sink_ref {0 1} top [fx sink_ref 0] [fx sink_ref 1]
+gate_bar sink_n [range_of 0 14 1] top [fx sink_n 0] [fx sink_n 14]
+tap_regions sink_p [range_of 0 14] 56.45
+hwire m2 56.45 [rx sink_p 0] [rx sink_p 14] 0.32
+tap_regions sink_n [range_of 1 15] 56.45
+hwire m2 56.45 [rx sink_n 1] [rx sink_n 15] 0.32
+rect m1 [expr {[rx sink_ref 1] - 0.115}] [edge sink_ref top] [expr {[rx sink_ref 1] + 0.115}] [gy sink_ref top]
+tap_regions sink_ref {1} 57.55
+hwire m2 57.55 [rx sink_ref 1] 19.5 0.32
+
+# sources, all three out to the left: src_p on metal2 and src_n on metal4
+# at the bottom track, src_ref on metal2 at the top, under the gate bar
+tap_regions sink_p [range_of 1 15] 55.35
+hwire m2 55.35 -21.0 [rx sink_p 15] 0.32
+tap_regions sink_ref {0 2} 58.3
+hwire m2 58.3 -25.7 [rx sink_ref 2] 0.32
+tap_regions sink_n [range_of 0 14] 55.35
+hwire m2 55.35 [rx sink_n 0] [rx sink_n 14] 0.32
+via23 12.0 55.35
+hwire m4 55.35 -30.4 12.0 0.4
 
 # sink drains down to the mid rails
 foreach {x y} {2.0 49.4 8.0 50.2} {
@@ -1019,6 +1033,41 @@ vwire m3 -48.0 52.6 20.0 0.4
 via2 -48.0 20.0
 hwire m2 20.0 -48.0 -40.6 0.32
 via1 -40.6 20.0
+
+# ============================================================================
+# TIA: sink degeneration
+# ============================================================================
+# The three source resistors stand upright in a p-tap ring left of the bias
+# ring, the diode's narrow one between the two sink resistors so that those
+# sit mirrored about it. Their lower heads take the sources, src_p from the
+# right on metal2, src_ref above it and src_n on metal4, and their upper
+# heads go to the ring on vss.
+
+resistor tia_rsink     sky130_fd_pr__res_high_po_5p73 7.05
+resistor tia_rsink_ref sky130_fd_pr__res_high_po_0p69 6.83
+set rsink_ring [ring tia_rsink_ring p -34.7 54.2 -16.7 68.3]
+
+load tia
+place rsink_n   tia_rsink     -30.4 61.25
+place rsink_ref tia_rsink_ref -25.7 61.25
+place rsink_p   tia_rsink     -21.0 61.25
+place rsink_ring tia_rsink_ring {*}$rsink_ring
+
+# lower heads
+vwire m2 -21.0 55.35 56.8 0.32
+via1 -21.0 56.8
+vwire m2 -25.7 58.3 56.8 0.32
+via1 -25.7 56.8
+vwire m4 -30.4 55.35 56.8 0.4
+via123 -30.4 56.8
+
+# upper heads to the ring
+foreach {x half} {-30.4 1.0 -25.7 0.25 -21.0 1.0} {
+    rect m1 [expr {$x - $half}] 66.0 [expr {$x + $half}] 68.3
+}
+
+# ring to the bias ring's vss bus
+hwire m1 54.2 -16.7 -10.5 0.29
 
 # ============================================================================
 # TIA: supply header
@@ -1089,6 +1138,7 @@ foreach x [list -10.0 5.0 11.0 24.0 [expr {$s2 - 5.4}] [expr {$s2 - 1.5}] [expr 
 mos tia_pbias   sky130_fd_pr__pfet_01v8 2 1    16 botc 0
 mos tia_psmall1 sky130_fd_pr__pfet_01v8 1 0.15 1  botc 0
 mos tia_psmall2 sky130_fd_pr__pfet_01v8 2 0.15 1  botc 0
+mos tia_psmall4 sky130_fd_pr__pfet_01v8 2 0.15 4  botc 0
 set sw_ring [ring tia_sw_ring n 20.5 61.6 51.5 77.0]
 
 load tia
@@ -1098,7 +1148,7 @@ foreach {row y} $prows {
 }
 place pref_off tia_psmall1 47.0 65.55
 place sw1      tia_psmall2 47.0 68.6
-place sw_sink  tia_psmall2 47.0 72.2
+place sw_sink  tia_psmall4 47.0 72.2
 place high_p   tia_psmall2 49.5 68.6
 place sw_ring tia_sw_ring {*}$sw_ring
 
@@ -1137,8 +1187,8 @@ strap prow2 hi {7 9} [rx prow2 7] [rx sw1 1]
 via1 [rx sw1 1] 69.15
 
 # row 3: leg_sink on the lower track, leg1 on the upper
-strap prow3 lo {1 3 5 11 13 15} [rx prow3 1] [rx sw_sink 1]
-via1 [rx sw_sink 1] 71.65
+strap prow3 lo {1 3 5 11 13 15} [rx prow3 1] [rx sw_sink 4]
+tap_regions sw_sink {0 2 4} 71.65
 strap prow3 hi {7 9} [rx prow3 7] [rx prow3 9]
 via2 33.5 69.15
 via2 33.5 72.75
@@ -1175,10 +1225,12 @@ via2 $x_ib2 5.25
 hwire m2 5.25 $x_ib2 [expr {$s2 - 13.6}] 0.32
 
 # sink_bias from sw_sink over the top and down to the sink diode
-via12 [rx sw_sink 0] 72.2
-vwire m3 [rx sw_sink 0] 72.2 75.0 0.4
-via2 [rx sw_sink 0] 75.0
-hwire m2 75.0 19.5 [rx sw_sink 0] 0.32
+tap_regions sw_sink {1 3} 72.75
+hwire m2 72.75 [rx sw_sink 1] [rx sw_sink 3] 0.32
+via2 [rx sw_sink 1] 72.75
+vwire m3 [rx sw_sink 1] 72.75 75.0 0.4
+via2 [rx sw_sink 1] 75.0
+hwire m2 75.0 19.5 [rx sw_sink 1] 0.32
 via2 19.5 75.0
 vwire m3 19.5 75.0 56.3 0.4
 via2 19.5 57.55
@@ -1187,9 +1239,9 @@ via2 19.5 57.55
 via12 [rx high_p 0] 68.6
 vwire m3 [rx high_p 0] 52.6 [gy sw_sink top] 0.4
 via2 [rx high_p 0] 52.6
-mcon [fx sw_sink 0] [gy sw_sink top]
-via1 [fx sw_sink 0] [gy sw_sink top]
-hwire m2 [gy sw_sink top] [fx sw_sink 0] [rx high_p 0] 0.32
+gate_bar sw_sink {0 1 2 3} top [expr {[fx sw_sink 0] - 0.145}] 48.76
+via1 48.6 [gy sw_sink top]
+hwire m2 [gy sw_sink top] 48.6 [rx high_p 0] 0.32
 via2 [rx high_p 0] [gy sw_sink top]
 
 # low_range: sw1 and high_p gates
