@@ -414,12 +414,13 @@ Figures come from the link bench.
 ------
 
 Figures in 6.1 to 6.6 come from the tia_block bench, and for 6.2 from the
-tia_loop bench. Entries 6.7 to 6.11 come from ``signoff sim
+tia_loop bench. Entries 6.7 to 6.14 come from ``signoff sim
 signoff/lomfiberfrontend.toml`` with the noise, tia_loop, tia_ac and
-decision benches. While the first stage was sized, the TIA was simulated
-as its schematic, from a copy of that configuration which lists the
-schematic in place of the drawn cell and is not committed; the figures of
-6.10 are on the extracted TIA.
+decision benches, and for 6.14 with the model bench and the receiver's
+other benches. While the first stage and the low-range sinks were sized,
+the TIA was simulated as its schematic, from a copy of that configuration
+which lists the schematic in place of the drawn cell and is not
+committed; the figures of 6.10 and 6.14 are on the extracted TIA.
 
 6.1 Noise over the limit at 5 mS a side
    With the planned 5 mS a side the TIA alone gave more than 250 nA rms,
@@ -560,6 +561,97 @@ schematic in place of the drawn cell and is not committed; the figures of
    from loads now 0.50 kohm, which left those outputs 0.13 V above their
    high-range level at tt (1.547 against 1.417 V). The sinks are now 7.5x,
    600 uA, which puts them at 1.420 V.
+
+6.12 Low-range sinks as the largest noise source
+   The low range's noise at the decision was 719.3, 598.1 and 913.9 nA at
+   tt, ss_cold and ff_hot (decision bench, extracted), and the model bench
+   gave a low-range sensitivity of 6.79, 9.81 and 7.95 uA against 10 uA.
+   A ``.noise`` of the whole receiver in the low range at 10 uA average,
+   with the contribution of each device (schematic copy of the receiver's
+   configuration, integrated to 10 GHz at the output), put 34, 37 and 31 %
+   of the output noise power in the two sinks at the first stage's
+   outputs, 16.7, 18.4 and 14.3 mV each against 40.5, 42.7 and 36.0 mV in
+   all. At tt 18 % of each sink's power was flicker noise. The mirror's
+   diode and its pmos leg reach both outputs alike and gave less than
+   0.05 mV.
+
+6.13 Degeneration in the mirror's ratio
+   Each sink got a res_high_po_5p73 of 7.53 um in its source and the diode
+   a res_high_po_0p69 of 6.83 um, 0.28 V on each at tt, in the devices'
+   7.5 ratio. On the schematic this took the noise at the decision to
+   617.3, 490.7 and 807.7 nA (732.5, 596.3 and 942.9 without), with the
+   phase margins unchanged, but it missed in two ways. The sinks drew
+   7.54 times the diode's current against 7.88 before, because without
+   degeneration their higher drain voltage had raised their share, so the
+   first stage's outputs sat 12 mV higher in the low range (1.451 against
+   1.439 V at tt). The diode's higher gate left the pmos leg 0.23 V at
+   ss_cold through its 2/0.15 um switch, 0.02 V above its saturation
+   voltage. The sink resistors are now 7.05 um long, so the diode's
+   resistor is 7.9 times theirs, and the switch is 8/0.15 um in four
+   fingers, which gives the leg 0.39 V at ss_cold.
+
+6.14 Degenerated sinks, final figures
+   The sink resistors carry 0.28 V at tt, 0.21 V at ss_cold and 0.35 V
+   at ff_hot. The first stage's outputs stay within 2 mV of their former
+   low-range level (1.438, 1.351 and 1.536 V at tt, ss_cold and ff_hot,
+   against 1.439, 1.352 and 1.538 V), and the sinks with their resistors
+   give 7.1, 7.9 and 6.7 % of the output noise power (6.5, 7.0 and 5.7 mV
+   a side, schematic). The sinks are off in the high range, which is
+   unchanged. The table below compares the extracted TIA with the previous
+   one, each figure from ``signoff sim signoff/lomfiberfrontend.toml BENCH
+   --corner tt,ss_cold,ff_hot`` with the bench named in its row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (bench)
+        - tt
+        - ss_cold
+        - ff_hot
+        - Before, tt / ss_cold / ff_hot
+      * - Low-range noise at the decision, nA (decision)
+        - 606.8
+        - 492.9
+        - 784.5
+        - 719.3 / 598.1 / 913.9
+      * - Low-range sensitivity, uA (model)
+        - 5.74
+        - 8.07
+        - 6.85
+        - 6.79 / 9.81 / 7.95
+      * - High-range noise at the decision, nA (decision)
+        - 179.9
+        - 127.1
+        - 238.6
+        - 180.0 / 127.2 / 238.7
+      * - Phase margin, low range, deg (tia_loop)
+        - 71.7
+        - 84.1
+        - 69.2
+        - 71.9 / 84.2 / 69.4
+      * - Low-range transimpedance, dBohm, and bandwidth, MHz (tia_ac)
+        - 51.3, 479
+        - 51.0, 260
+        - 50.3, 595
+        - 51.3, 475 / 51.0, 258 / 50.3, 590
+      * - Low-range eye, UI and mV (eye_low)
+        - 0.98, 1736
+        - 0.98, 1609
+        - 0.98, 1844
+        - 0.98, 1736 / 0.98, 1608 / 0.98, 1843
+      * - Settling after a range change, us (settle)
+        - 2.50
+        - 3.36
+        - 2.33
+        - 2.50 / 3.35 / 2.25
+
+   The high-range rows of tia_ac and tia_loop moved by less than 0.2 %
+   (314.6 MHz at ss_cold and 68.3 degrees at ff_hot at worst). The offset
+   loop's margin and settling, the nominal offset (``--samples 0``), the
+   active power (26.2 mW at ff_hot) and the sleep current (19.1 uA at
+   ff_hot) read as before. The link bench at tt in the low range
+   (``--at ipp=20u``) received 127 bits with one wake and no wake-up in
+   the dark.
 
 7. Post-amplifier layout
 ------------------------
@@ -722,6 +814,29 @@ receiver's benches on the extracted TIA.
    that ring reaches the outer ring on metal2. The via of the bias ring's
    link to the outer ring sat 0.04 um from the lowered bus, and was moved
    onto it.
+
+8.16 Degenerated sinks drawn
+   The sink mirror is now three diffusions in the bias ring, sink_p, the
+   diode and sink_n, with 15, 2 and 15 fingers of 4/0.5 um and one free
+   pitch between them, because their sources are no longer one net.
+   sink_p has its drains on the even regions and sink_n on the odd ones,
+   so the two sinks are mirrored about the diode with a drain at each
+   outer end, and one gate bar runs over all three. The three resistors
+   stand in a p-tap ring of their own in the free corner left of the bias
+   ring, the diode's 0p69 between the two 5p73, and the sources reach
+   them on metal2 and metal4 from the edges of the diffusions. The switch
+   of the sink leg is four fingers of 2/0.15 um in place of one. The
+   outer ring is unchanged and the TIA stays at 13264 um2.
+   ``signoff run signoff/tia.toml -j 2`` passed with 286.6 MHz at
+   ss_cold, 66.2 dBohm at ff_hot and ringing of 0.005 % at most.
+
+8.17 Diode source on the vdd_sw column
+   The first drawing took src_ref from the diode's sources up to metal2
+   on a metal3 jog at x = 4.6 um, which lay on the vdd_sw column at
+   x = 5.0 um that runs from the supply plate down into the first stage.
+   LVS found src_ref and vdd_sw one net, while DRC was clean. src_ref now
+   leaves on metal2 at the top of the diffusion, under the gate bar, and
+   needs no metal3.
 
 9. Real-number model
 --------------------
