@@ -157,6 +157,18 @@ settings in `flow/sequencer/`, and times the routed block at the slow and
 fast corners with a 5 % derate; `seq_flow` runs it, and `make flow` runs it
 by hand.
 
+The testbench's data cases run the receiver's model with the parameters
+that the model bench fitted at tt, read from
+`bench/seq/receiver_params_tt.txt`, which `make model-params` regenerates
+and which names the commit and command that made it. The model's noise is
+off in these cases, so they check function, not the error rate: at both
+ends of each range (2.07 and 20 uA average in the high range, 10 and
+150 uA in the low range) and after a change of range, every bit of one
+PRBS7 period must be received at one sampling phase once `light` rises,
+and the offset loop must by then have placed the slicer at least 0.4 of
+the range's lowest peak-to-peak light away from the nearer level. The
+error rate in each range comes from the model bench with its noise on.
+
 ### Datasheet
 
 `doc/datasheet.rst` is the receiver's datasheet. Its characteristics,
