@@ -193,6 +193,19 @@ proc range_of {first last {step 2}} {
     return $list
 }
 
+# Fingers and drain regions of a common-centroid pair of the given number
+# of two-finger units, in the order A B B A A B B A ... Returns the A
+# fingers, the B fingers, the A drains and the B drains.
+proc centroid_fingers {units} {
+    set lists {{} {} {} {}}
+    for {set k 1} {$k <= $units} {incr k} {
+        set side [expr {($k % 4 == 0 || $k % 4 == 1) ? 0 : 1}]
+        lset lists $side [concat [lindex $lists $side] [expr {2 * $k - 1}] [expr {2 * $k}]]
+        lset lists [expr {$side + 2}] [concat [lindex $lists [expr {$side + 2}]] [expr {2 * $k}]]
+    }
+    return $lists
+}
+
 # mcon on the gate contacts of the listed fingers, and a metal1 bar across them
 proc gate_bar {instance fingers side x1 x2} {
     set y [gy $instance $side]
@@ -340,20 +353,7 @@ strap rowD mid {13} [rx rowD 13] [rx rowD 13]
 # order A B B A A B B A ... about the centre. A (inp) takes its gates from
 # the top, B (inn) from the bottom. The tail lies between every pair.
 
-set pairs_a {1 4 5 8 9 12 13 16}
-set fingers_a {}
-set fingers_b {}
-set drains_a {}
-set drains_b {}
-for {set k 1} {$k <= 16} {incr k} {
-    if {$k in $pairs_a} {
-        lappend fingers_a [expr {2 * $k - 1}] [expr {2 * $k}]
-        lappend drains_a [expr {2 * $k}]
-    } else {
-        lappend fingers_b [expr {2 * $k - 1}] [expr {2 * $k}]
-        lappend drains_b [expr {2 * $k}]
-    }
-}
+lassign [centroid_fingers 16] fingers_a fingers_b drains_a drains_b
 set tails [concat 0 [range_of 1 33] 34]
 
 gate_bar pair $fingers_a top -11.16 [expr {[fx pair 32] + 0.145}]
@@ -600,19 +600,7 @@ strap in_rowC mid {19} [rx in_rowC 19] [rx in_rowC 19]
 # order A B B A A B B A ... about the centre. A (inp) takes its gates from
 # the top, B (inn) from the bottom. The tail lies between every pair.
 
-set fingers_a {}
-set fingers_b {}
-set drains_a {}
-set drains_b {}
-for {set k 1} {$k <= 32} {incr k} {
-    if {$k % 4 == 0 || $k % 4 == 1} {
-        lappend fingers_a [expr {2 * $k - 1}] [expr {2 * $k}]
-        lappend drains_a [expr {2 * $k}]
-    } else {
-        lappend fingers_b [expr {2 * $k - 1}] [expr {2 * $k}]
-        lappend drains_b [expr {2 * $k}]
-    }
-}
+lassign [centroid_fingers 32] fingers_a fingers_b drains_a drains_b
 set tails [concat 0 [range_of 1 65] 66]
 
 gate_bar in_pair $fingers_a top -11.16 [expr {[fx in_pair 64] + 0.145}]
