@@ -27,6 +27,12 @@ vinj_n  sense_n outn dc 0 ac -0.5
 xpd     in pd_bias jk ja photodiode
 iph     jk ja {iph_ua * 1u}
 
+* The operating point has a second solution with C_int at vdd and the TIA
+* railed, which the extracted TIA reached at ss, -40 C and 1.98 V with
+* 150 uA. A transient wake into the same light settles to the working
+* point, so the search starts from x near its working range.
+.nodeset v(xloop.x) = {vdd - 0.6} v(in) = {vdd - 0.3} v(in_rep) = {vdd - 0.3} v(outp) = {vdd - 0.43} v(outn) = {vdd - 0.43}
+
 .control
 ac dec 40 100 100meg
 let loop_gain = -(v(outp) - v(outn)) / (v(sense_p) - v(sense_n))

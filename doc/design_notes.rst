@@ -410,6 +410,18 @@ Figures come from the link bench.
    0.01 nA of each other. The same integral in Python on a grid of 400
    points a decade gave 248.13 nA at ff_hot.
 
+5.8 Offset loop's operating point latched at 1.98 V
+   At the crossing ss, -40 C and 1.98 V with 150 uA in the low range, the
+   dc_loop bench on the extracted TIA found no unity-gain crossing: its
+   operating point had C_int at vdd, Ms off and the TIA railed with 114 mV
+   between its inputs, a second solution of the DC equations. A transient
+   wake from sleep into the same 150 uA settled to the working point
+   (x at 1.30 V, outputs within 0.3 mV), so the circuit does not latch.
+   The bench now gives the search a starting point (x, the inputs and the
+   outputs near their working levels) and reads 68.3 degrees there. The
+   figures at the sign-off corners did not move, and the receiver's
+   configuration keeps 1.98 V as a row of its own.
+
 6. TIA
 ------
 
