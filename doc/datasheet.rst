@@ -9,14 +9,21 @@ SKY130, 1.62 to 1.98 V, -40 to 85 C.
 
 lomfiberfrontend converts the current of a PIN photodiode (0.3 A/W, 4 pF)
 into limited differential data for the chip's logic. A static pin selects a
-high transimpedance range for weak links (1.5 to 10 uA average
-photocurrent) or a low range for bright ones (10 to 150 uA).
+high transimpedance range for weak links or a low range for bright ones.
+Each range reaches from its sensitivity, the average photocurrent at which
+the bit error rate falls to 1e-12, to its overload: the high range from
+1.91 uA (-21.95 dBm, the worst corner) to 20 uA, and the low range from
+8.1 uA to 150 uA, so the two overlap by more than a factor of two.
 
 The signal path is a pair of shunt-feedback transimpedance amplifiers
 (TIA), one on the photodiode and one on a replica capacitor, that share two
 modified Cherry-Hooper gain stages with negative-impedance loads and form
-one fully differential loop. Three CML cells limit the signal to full
-swing. An integrating offset loop senses the post-amplifier's output and
+one fully differential loop. The first stage is a low-noise one, with a
+wide input pair at twice the second stage's current. Three CML cells limit
+the signal to full swing, and a MIM capacitor across each cell's outputs
+sets, with its load resistors, one pole a cell, so the small-signal chain
+is shaped for 250 Mb/s with a third-order roll-off that follows the
+passive corners. An integrating offset loop senses the post-amplifier's output and
 sources the average photocurrent into the TIA inputs, so the slicer sits at
 the centre of the eye with no trim. The photodiode's anode returns through
 a diode-connected nmos whose 1:1 copy drives a hysteretic light detector,
@@ -71,7 +78,7 @@ rst_n          input      asynchronous reset, active low, to SLEEP
 light_raw      input      from the light detector, synchronised by two flops
 low_range      input      range select, synchronised by two flops
 rx_en          output     to the analog enable
-light          output     data valid, high in ACTIVE
+light          output     light present and offset loop settled, high in ACTIVE
 =============  =========  ===========================================================
 
 3. Operating conditions
@@ -90,8 +97,8 @@ Junction temperature                      -40 to 85     C
 Data rate, NRZ                            250           Mb/s
 Photodiode responsivity                   0.3           A/W
 Photodiode capacitance                    4             pF
-Average photocurrent, high range          1.5 to 10     uA
-Average photocurrent, low range           10 to 150     uA
+Average photocurrent, high range          1.91 to 20    uA
+Average photocurrent, low range           8.1 to 150    uA
 Output load, each side                    50            fF
 Clock                                     25            MHz
 ========================================  ============  =======
@@ -499,10 +506,16 @@ operating point.
 
 .. image:: plot_eye_low.png
 
-The bit error rate against the average optical power comes from the
-model: its noise-free samples of long PRBS records, with their
-intersymbol interference and baseline wander, against the output noise of
-its seeded noise source.
+The eye benches and the link bench are noiseless, because ngspice's
+devices make no noise in a transient, so their eyes and received bits show
+function and intersymbol interference, not the error rate. The error rate
+comes from the model: its noise-free samples of long PRBS records, with
+their intersymbol interference and baseline wander, against the output
+noise of its seeded noise source, whose density is fitted to the
+``.noise`` analysis of the whole receiver. The curves give the high
+range's worse of PRBS7 and PRBS15 (solid) and the low range's PRBS15
+(dashed) at each corner. Dotted lines mark each range's lower end, 2.07 uA
+(-21.6 dBm) in the high range and 10 uA (-14.8 dBm) in the low range.
 
 .. image:: plot_ber.png
 
@@ -517,7 +530,7 @@ State   rx_en  light  What runs
 ======  =====  =====  ==================================================
 SLEEP   0      0      bias core and light detector, sleep path on ``in``
 SETTLE  1      0      everything, offset loop settling
-ACTIVE  1      1      everything, data valid
+ACTIVE  1      1      everything, data out
 ======  =====  =====  ==================================================
 
 The sequencer's timing is set in clocks of 40 ns, as listed below.
@@ -542,7 +555,17 @@ entering SETTLE pulls charge from ``pd_bias``, and entering SLEEP lifts the
 cathode so the detector reports light for about 3 us. A reset drops
 rx_en and disturbs the detector in the same way, so light_raw is ignored
 for 128 clocks after it, and the first wake after power-up comes at the
-earliest 136 clocks (5.44 us) after the reset is released.
+earliest 136 clocks (5.44 us) after the reset is released. The reset bench
+runs this case on transistors with the sequencer in d_cosim at every
+corner: a reset while awake in the dark, after which light_raw stays high
+for 2.1 to 2.7 us, inside the blank, and the receiver does not wake.
+
+The detector asserts at about 0.8 uA average photocurrent, below the
+sensitivity of either range, so that a link too weak to receive still
+wakes the receiver. ``light`` therefore means that light is present and
+the offset loop has settled. Below the range's sensitivity the data
+arrive with an error rate above 1e-12, which the model's curves in
+section 4 give.
 
 The wake-up below is the link bench at tt: dark, then light at 2 uA average
 from 5.5 us. light_raw rises, drops while SETTLE is entered, and the receiver
@@ -595,6 +618,8 @@ plants the project's faults in a copy and must see each caught: a start-up
 leg left out of the bias and the low-range source copies left open in the
 offset loop (circuits), the TIA's bias branch copied twice (a circuit
 fault that also moves the model's bandwidth and sensitivity), the
+band-limit capacitors left out of the post-amplifier cell (a circuit and
+layout fault that the noise at the decision catches), the
 post-amplifier pair's drains swapped (layout) and a debounce one clock
 short (sequencer).
 
