@@ -6,7 +6,9 @@ with a failing case worked at the worst corner. A second reading of the
 plan and the specification added four cases (C1 to C4), and a reading of
 the first whole receiver against the specification added R14 to R21. The
 sequencer's own bench found R22, and a reading of the sequencer's change
-added R23 and R24. Each finding below names its failing case, its
+added R23 and R24. A reading of the drawn core, the model and the
+sequencer, with the noise at the decision measured on the whole chain,
+added R25 to R30. Each finding below names its failing case, its
 severity, the fix taken into the design, and the run that covers it with
 its result. Unless a row says
 otherwise, results come from the last ``signoff run
@@ -274,6 +276,85 @@ The table below keeps one line a finding.
      - minor
      - Each data case starts before its preparation.
      - Row ``seq_bench``.
+   * - R25
+     - The input ranges (1.5 to 10 uA high, 10 to 150 uA low) started below
+       what the receiver receives at 1e-12, because the eye and link
+       benches are noiseless. With the noise at the decision, 1.5 uA gave
+       an error rate of 2e-3 at tt, and the low range needed 14.6 uA.
+     - serious
+     - Each range is stated from its own sensitivity to its overload. The
+       model bench runs a low-range record besides the high range's, and
+       prints each range's sensitivity and its error rate at 2.07 uA (high)
+       and 10 uA (low). The top of the high range is held by an eye at
+       40 uApp.
+     - Rows ``sensitivity`` (stretch, -21.6 dBm) and ``sensitivity_low``
+       (at most 10 uA), model bench: -22.93 / -23.08 / -21.95 dBm and
+       5.74 / 8.07 / 6.85 uA (tt / ss_cold / ff_hot), so the high range
+       runs from 1.91 uA and the low range from 8.1 uA at the worst
+       corner. Rows ``eye_top_width`` and ``eye_top_height`` at every
+       corner.
+   * - R26
+     - The noise at the decision was set by excess bandwidth: a chain of
+       387 / 265 / 460 MHz gave 534 / 344 / 680 nA at the decision and a
+       sensitivity of -18.6 / -20.6 / -17.5 dBm.
+     - serious
+     - The TIA has a low-noise first stage (input pair 320/0.18 um a side
+       at 1.4 mA, feedback pair at three times the second stage's
+       current), and each post-amplifier cell has a MIM capacitor across
+       its outputs, whose pole with the load follows the passive corners.
+       The low range's sinks are degenerated.
+     - Row ``decision_noise_high`` (at most 260 nA): 180 / 127 / 239 nA,
+       chain 172 / 139 / 202 MHz (decision bench). The chain's 150 MHz
+       design target at ss_cold and the -22.6 dBm sensitivity target at
+       ff_hot stay open in ``signoff/pending`` (design notes, 1.6).
+       ``tia_pm_high`` 69.2 / 76.0 / 68.3 degrees, TIA alone 512 / 315 /
+       607 MHz. A planted fault that leaves the capacitors out of the
+       cell fails ``decision_noise_high`` at every corner.
+   * - R27
+     - The model's bandwidth row compared the fitted TIA with the AC run
+       it was fitted from, and no row held the figures that set the
+       sensitivity.
+     - minor
+     - The model bench runs the decision bench's own deck on the whole
+       chain, which no fit reads, and compares the model's chain
+       bandwidth and noise at the decision with it.
+     - Rows ``model_chain_bw`` and ``model_decision_noise`` (at most
+       10 %) at every corner.
+   * - R28
+     - The sequencer's data cases ran the model at its built-in design
+       targets and took the best of 96 phases, so they could not see the
+       receiver's error rate.
+     - minor
+     - The data cases run the model with the parameters fitted at tt,
+       from ``bench/seq/receiver_params_tt.txt`` (``make model-params``),
+       with the noise off, and README and the datasheet say that they
+       check function. The error rate comes from the model bench.
+     - Row ``seq_bench``: 0 failures.
+   * - R29
+     - The reset's blank of 128 clocks rested on the behavioural detector
+       at tt alone.
+     - minor
+     - A transistor run of the whole receiver with the sequencer in
+       d_cosim (reset bench): light wakes the receiver, goes off in
+       SETTLE, and a reset lands while rx_en is still high.
+     - Rows ``reset_dark_awake`` and ``reset_dark_wakeups`` at every
+       corner: light_raw stays high 2.3 to 2.9 us after the reset
+       against the 5.12 us blank, and no wake-up follows.
+   * - R30
+     - The locked noise row integrated only to 223.87 MHz, the last point
+       of its decade grid, and read 208.6 / 207.2 / 217.0 nA against
+       240.4 / 238.7 / 248.8 nA to 250 MHz, and 272.4 nA at ff_hot and
+       1.62 V.
+     - serious
+     - The noise bench adds a linear sweep from the decade grid's last
+       point to exactly 250 MHz, integrates the input-referred density
+       itself by the trapezoid rule (``inoise_total`` refers each step by
+       the gain at its upper end, which overstates the noise where the
+       chain rolls off inside the band), and prints the band it covered.
+       The TIA's low-noise first stage lowers the density at its source.
+     - Rows ``noise_high`` and ``noise_low_supply``: 169.6 / 165.0 /
+       180.9 nA and 177.8 / 165.0 / 194.5 nA at 1.62 V, 150 to 195 nA at
+       the crossings (``doc/runs/crossings.txt``).
 
 2. Link runs
 ------------
@@ -341,7 +422,7 @@ of light.
      - 10 uA, low range
      - 0.51
      - 0.91
-     - 11.14
+     - 11.15
      - 1
      - 0
      - 127
