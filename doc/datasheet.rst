@@ -324,7 +324,7 @@ Figures from signoff run signoff/lomfiberfrontend.toml at commit 7639115.
      - kHz
      - extracted core
    * - Loop phase margin
-     - worst of the three points
+     - three points, also at 1.98 V
      - 68.3
      - 74.0
      - 79.1

@@ -53,7 +53,7 @@ namespace eval datasheet {
         {"Loop crossover"                 "dark"                              dc_loop      "iph_ua_0"     f_unity_khz     max kHz   %.0f core}
         {"Loop crossover"                 "10 uA, high range"                 dc_loop      "iph_ua_10"    f_unity_khz     max kHz   %.0f core}
         {"Loop crossover"                 "150 uA, low range"                 dc_loop      "iph_ua_150"   f_unity_khz     max kHz   %.0f core}
-        {"Loop phase margin"              "worst of the three points"         dc_loop      "iph_ua_*"     pm_deg          min deg   %.1f core}
+        {"Loop phase margin"              "three points, also at 1.98 V"      dc_loop      "iph_ua_*"     pm_deg          min deg   %.1f core}
         {"Settling time"                  "from sleep and across light steps" settle       "low_*"        settle_us       max us    %.2f core}
         {"Settling time"                  "after a range change, 10 uA"       settle       "change_*"     settle_us       max us    %.2f core}
         {"Supply and bias"}
