@@ -4,16 +4,14 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] options.tcl]
+source [file join [file dirname [info script]] fit.tcl]
 
-namespace eval model_params {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+namespace eval model_params {}
 
 # The parameter lines of a finished model run. The run must have printed
 # its last figure, so that the parameters were also run in the model, and
 # every line must hold a name, a number, a unit and where it came from.
 proc model_params::read_run {folder} {
-    variable number
     set log [file join $folder command.log]
     set path [file join $folder params.txt]
     foreach file [list $log $path] {
@@ -39,7 +37,7 @@ proc model_params::read_run {folder} {
         if {[string index $line 0] eq "#"} {
             continue
         }
-        if {![regexp {^(\w+)\s+(\S+)\s+\S+\s+from \S} $line -> name value] || ![regexp $number $value]} {
+        if {![regexp {^(\w+)\s+(\S+)\s+\S+\s+from \S} $line -> name value] || ![fit::is_number $value]} {
             error "$path, line $row: '$line' is not a fitted parameter"
         }
         if {$name in $names} {
