@@ -5,6 +5,7 @@
 
 source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] eye.tcl]
+source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval model {
     variable root         [file normalize [file join [file dirname [info script]] ..]]
@@ -42,12 +43,7 @@ namespace eval model {
 # Environment and netlist
 # ============================================================================
 
-proc model::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this bench under signoff"
-    }
-    return $::env($name)
-}
+interp alias {} model::env {} spice::env
 
 # Which blocks the netlist holds as schematics and which as extractions,
 # from the comment line that signoff writes ahead of each block
@@ -101,38 +97,7 @@ proc model::includes {} {
     return [join $lines "\n"]
 }
 
-# Runs a deck in the run folder with signoff's own start-up lines, which
-# change the results of a plain run. Any error or a missing output fails.
-proc model::simulate {name text outputs} {
-    set directory [env SIGNOFF_DIR]
-    set channel [open [file join $directory .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $channel
-    set channel [open [file join $directory $name.sp] w]
-    puts $channel $text
-    close $channel
-    foreach output $outputs {
-        file delete -force [file join $directory $output]
-    }
-    set status [catch {exec sh -c "cd '$directory' && ngspice -b $name.sp > $name.log 2>&1"} message]
-    set channel [open [file join $directory $name.log] r]
-    set log [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice failed on $name.sp: $message"
-    }
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)|singular matrix|timestep too small|simulation\(s\) aborted} $line]} {
-            error "ngspice reported in $name.log: [string trim $line]"
-        }
-    }
-    foreach output $outputs {
-        if {![file exists [file join $directory $output]]} {
-            error "$name.sp did not write $output"
-        }
-    }
-    return $log
-}
+interp alias {} model::simulate {} spice::simulate
 
 # A name = value line that a deck echoed into its log
 proc model::logged {log name} {
