@@ -1,6 +1,9 @@
 * ----------------------------------------------------------------------------
 * offset_loop.spice : DC offset cancellation integrator and sources
 * ----------------------------------------------------------------------------
+* Parallel devices are m=N with mult=N beside it: m sets the current and
+* mult the area that the kit's mismatch counts, so each group carries the
+* mismatch of its N fingers.
 
 .subckt offset_loop vdd vss sense_p sense_n tia_p tia_n in in_rep low_range rx_en fast ib
 
@@ -28,22 +31,22 @@ xmnfi fen   fenb      vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  
 * Bias mirrors
 * ============================================================================
 * Unit 2/4 at 0.5 uA
-xmb   ib    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20
+xmb   ib    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20 mult=20
 * OTA tail and load, 0.34 uA at tt and 0.26 uA at ss_cold. Their ratio
 * sets the OTA input offset, so both are 64 um2.
 xmt   tail  ib        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmps  gp    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmrs  gref  ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=3
-xmfs  gs    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=6
+xmrs  gref  ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=3 mult=3
+xmfs  gs    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=6 mult=6
 * boost tails of 20 units, so that C_int started at either rail settles
 * within 10 us at ss_cold
-xmtd  tdn   ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20
-xmtu  tup   ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20
+xmtd  tdn   ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20 mult=20
+xmtu  tup   ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20 mult=20
 
 * OTA load reference, parked at vdd in sleep. Keep the load below w=7,
 * where the next model bin adds 3 mV of systematic offset. The park switch
 * is 0.5 long, because at 0.15 it leaks 10 nA into gp at ff_hot.
-xmpd  gp    gp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2
+xmpd  gp    gp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=16   ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2 mult=2
 xmpo  gp    rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ============================================================================
@@ -101,7 +104,7 @@ xmbo  gb    rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  
 * falls 70 to 95 mV below in_rep (ss_cold to ff_hot), just short of the
 * fold, and steers its tail out of x, harder than the up boost and the fast
 * transconductor can push.
-xmkt  kt    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=6
+xmkt  kt    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=6 mult=6
 xmk1  ka    in        kt    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmk2  vdd   in_rep    kt    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
@@ -112,12 +115,12 @@ xmka  ka    kg        vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58  
 
 * steering reference about 0.3 V below vdd
 xrkr  vdd   kr        vss        sky130_fd_pr__res_high_po_0p35 l=350
-xmkr  kr    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=2
+xmkr  kr    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=2 mult=2
 
 * steering pair, 22 uA, and 120 uA more in fast mode to outrun the fast
 * transconductor's pull-up
-xmqt  kq    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=45
-xmqf  kqf   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=24
+xmqt  kq    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=45 mult=45
+xmqf  kqf   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=24 mult=24
 xmqs  kq    fen       kqf   vss  sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
 xmq1  x     ka        kq    vss  sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6  as=11.6  pd=80.58 ps=80.58
 xmq2  vdd   kr        kq    vss  sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6  as=11.6  pd=80.58 ps=80.58
@@ -136,21 +139,21 @@ xcfn  fin     vss                sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * that each sits at the same drain voltage as the pmos source whatever x
 * does, and the nmos diode fb takes two units for the tails. The master
 * carries a copy of the output switch for the same reason.
-xmfb  fp    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20
+xmfb  fp    ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=20 mult=20
 xmfpd fpm   fp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 xmfpc fpk   fpb       fpm   vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
-xmfpk fp    vss       fpk   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58 m=4
+xmfpk fp    vss       fpk   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58 m=4 mult=4
 xmfpz fp    rx_en     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmfbp fbm   fp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 xmfbc fb    fpb       fbm   vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
-xmfbd fbq   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2
-xmfbq fb    fbc       fbq   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=2
+xmfbd fbq   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2 mult=2
+xmfbq fb    fbc       fbq   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=2 mult=2
 xmfbz fb    enb       vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Cascode biases, about 0.12 V of drain voltage for the pmos sources and
 * 0.2 V for the nmos tail and its diode. The pmos one is taken from ib, or
 * the whole bias has a second state with no current at all.
-xmfbn fpb   ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=10
+xmfbn fpb   ib        vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58 m=10 mult=10
 xmfbb fpb   fpb       vdd   vdd  sky130_fd_pr__pfet_01v8 w=3.3  l=1    ad=0.957 as=0.957 pd=7.18  ps=7.18
 xmfcp fcm   fp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xmfcc fbc   fpb       fcm   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
@@ -161,9 +164,9 @@ xmfcd fbc   fbc       vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  
 * 0.84 mV low with data (ss_cold, tt, ff_hot), while the trim moves them up
 * by 1.25 mV at ss_cold and 2.0 mV at ff_hot. It favours ss_cold, where the
 * slow loop corrects least after the hand-over.
-xmft  ftq   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=31
+xmft  ftq   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=31 mult=31
 xmftx ftq   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=1.4  l=1    ad=0.406 as=0.406 pd=3.38  ps=3.38
-xmftc fm    fbc       ftq   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=31
+xmftc fm    fbc       ftq   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=31 mult=31
 xmfcx fm    fbc       ftq   vss  sky130_fd_pr__nfet_01v8 w=2.8  l=0.5  ad=0.812 as=0.812 pd=6.18  ps=6.18
 xmfw  ft    fen       fm    vss  sky130_fd_pr__nfet_01v8 w=40   l=0.15 ad=11.6  as=11.6  pd=80.58 ps=80.58
 xmf1  fd1   fip       ft    vss  sky130_fd_pr__nfet_01v8 w=150  l=1    ad=43.5  as=43.5  pd=300.58 ps=300.58
@@ -182,7 +185,7 @@ xmfcz fcg   fenb      vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  
 xmfh1 vdd   fip       fts   vss  sky130_fd_pr__nfet_01v8 w=4.7  l=1    ad=1.363 as=1.363 pd=9.98  ps=9.98
 xmfh2 vdd   fin       fts   vss  sky130_fd_pr__nfet_01v8 w=4.7  l=1    ad=1.363 as=1.363 pd=9.98  ps=9.98
 xmfhw fts   fen       fhm   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmfhs fhm   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2
+xmfhs fhm   fb        vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58 m=2 mult=2
 xrfr  frs   fts       vss        sky130_fd_pr__res_high_po_0p35 l=44
 xmfr  fcg   fcg       frs   vss  sky130_fd_pr__nfet_01v8 w=2.5  l=0.5  ad=0.725 as=0.725 pd=5.58  ps=5.58
 xmfrs fcg   fenb      frp   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -191,9 +194,9 @@ xmfrp frp   fp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=10   l=1    ad=2.9   
 * pmos source of 16 units, cascoded so that its drain voltage does not
 * follow x, and reaching x through a short pmos switch so that its own
 * channel charge stays off x
-xmfu  fsu   fp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 m=8
-xmfuc fcd   fpb       fsu   vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 m=8
-xmfus x     fenb      fcd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58 m=32
+xmfu  fsu   fp        vdd   vdd  sky130_fd_pr__pfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58 m=8 mult=8
+xmfuc fcd   fpb       fsu   vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 m=8 mult=8
+xmfus x     fenb      fcd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58 m=32 mult=32
 
 * ============================================================================
 * Gate follower
@@ -216,19 +219,19 @@ xms   in    gs        shs   vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  
 * The range switch is on the drains. With it on the sources, the copies'
 * sources floated in the high range and coupled vdd into in and in_rep
 * unequally (13 uA/V at 100 MHz, tt).
-xmhsl ahsl  enb       vdd   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
+xmhsl ahsl  enb       vdd   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4 mult=4
 xrssl ahsl  shsl      vss        sky130_fd_pr__res_high_po_1p41 l=2.2
-xmsl  dsl   gs        shsl  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 m=10
-xmdsl in    lob       dsl   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
+xmsl  dsl   gs        shsl  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 m=10 mult=10
+xmdsl in    lob       dsl   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4 mult=4
 
 xmhr  ahr   enb       vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xrsr  ahr   shr       vss        sky130_fd_pr__res_high_po_0p35 l=5.4
 xmr   in_rep gref     shr   vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
 
-xmhrl ahrl  enb       vdd   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
+xmhrl ahrl  enb       vdd   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4 mult=4
 xrsrl ahrl  shrl      vss        sky130_fd_pr__res_high_po_1p41 l=2.2
-xmrl  drl   gref      shrl  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 m=10
-xmdrl in_rep lob      drl   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4
+xmrl  drl   gref      shrl  vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 m=10 mult=10
+xmdrl in_rep lob      drl   vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=4 mult=4
 
 * Mr reference at one fifth of I0
 xmhd  ahd   vss       vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58

@@ -2,6 +2,9 @@
 * postamp_cell.spice : limiting CML gain cell
 * ----------------------------------------------------------------------------
 * Inverting: outp sits at the drain of the inp device.
+* Parallel devices are m=N with mult=N beside it: m sets the current and
+* mult the area that the kit's mismatch counts, so each group carries the
+* mismatch of its N fingers.
 
 .subckt postamp_cell vdd vss inp inn outp outn ib en
 
@@ -19,7 +22,7 @@ xmne  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.14
 xmd   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmon  tg   en   ib   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmoff tg   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmt   tail tg   vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=15
+xmt   tail tg   vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=15 mult=15
 
 * ============================================================================
 * Input pair and loads
@@ -27,8 +30,8 @@ xmt   tail tg   vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9   as=2.9 
 * Swing is tail current times load, about 0.7 V, because nfet_01v8 tops
 * out near 20 /V gm/Id and half the swing sets the gain. Each side is
 * eight 10 um fingers, as drawn in common centroid.
-xm1   outp inp  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=8
-xm2   outn inn  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=8
+xm1   outp inp  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=8 mult=8
+xm2   outn inn  tail vss  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=8 mult=8
 
 * end dummies of the drawn pair and tail, held off; each shares one region
 * with a working finger, so only its outer region is counted

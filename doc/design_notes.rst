@@ -816,6 +816,29 @@ deck of 2.18 were scratch decks run the same way and are not committed.
    fast sense whose own error counts less. The crossing is not a corner
    of the sign-off, and the miss stays recorded in the crossings run.
 
+2.42 Residual offset over schematic mismatch
+   Every mismatch run of the receiver had the TIA and the post-amplifier
+   cell extracted. Run with every block from its schematic (bench
+   ``offset_schematic``, 30 samples), the offset was -352.55 mV at
+   ss_cold (mean less 3 sigma; one sample railed at -597 mV with the
+   follower's gate at vdd and Ms off), -12.19 mV at tt and -7.70 mV at
+   ff_hot, against 15 mV. The schematics wrote parallel devices as
+   ``m=N`` alone: the post-amplifier cell's input pair and tail, 27
+   device lines of the offset loop and 8 of the bias. The kit's
+   mismatch scales as 1/sqrt(l w mult), and ``m`` multiplies only the
+   current, so each group had the mismatch of one finger, sqrt(N) times
+   that of its N fingers. In the dark Ms can only fall to zero, so the
+   loop corrects an error of that sign only up to Mr's I0, and the
+   post-amplifier's inflated offset went past it. The extractions
+   already carried the area (the TIA's folded instances write ``mult``,
+   and the cell's has one instance a finger). Every such line now has
+   ``mult=N`` beside ``m=N``, with no other change: 6.59, 6.70 and
+   7.49 mV at tt, ss_cold and ff_hot (``signoff sim`` of
+   offset_schematic, 30 samples). Nominal runs do not read ``mult``, so
+   the supply sensitivity stays 14.71 uA/V at ss_cold. The offset rows
+   on the extracted core went to 6.67 mV at tt and -6.64 and -7.45 mV
+   at ss_cold and ff_hot, and the detector rows over mismatch held.
+
 3. Light detector and bias
 --------------------------
 

@@ -432,6 +432,13 @@ The table below keeps one line a finding.
      - Rows ``model_eye_small`` and ``model_decision_noise_low`` (at
        most 10 %) at every corner; ``sensitivity`` within the stretch
        row's -21.6 dBm.
+   * - R36
+     - Offset over schematic mismatch railed at ss_cold (-353 mV).
+     - minor
+     - ``mult=N`` beside every ``m=N``, so parallel devices carry their
+       fingers' mismatch.
+     - Row ``offset_schematic``: 6.59 / 6.70 / 7.49 mV at tt / ss_cold /
+       ff_hot.
 
 2. Link runs
 ------------

@@ -48,7 +48,8 @@ namespace eval datasheet {
         {"Eye height, low range"          "100 uApp PRBS7, 250 Mb/s"          eye_low      ""             height_mv       min mV    %.0f core}
         {"Eye width, low range"           "100 uApp PRBS7, 250 Mb/s"          eye_low      ""             width_ui        min UI    %.2f core}
         {"Residual output offset"         "nominal devices, dark"             offset       ""             vos_mv          max mV    %.2f core}
-        {"Residual output offset"         "mean and 3 sigma, 30 samples"      rows         "offset offset_extremes" vos_mv - mV %.2f core}
+        {"Residual output offset"         "schematic mismatch, mean and 3 sigma, 30 samples" rows "offset_schematic" vos_mv - mV %.2f schematic}
+        {"Residual output offset"         "as above, TIA and post-amplifier extracted" rows "offset offset_extremes" vos_mv - mV %.2f core}
         {"Supply sensitivity"             "high range, 2 uA, worst of 100 kHz to 100 MHz" supply "" supply_ua_per_v max uA/V %.1f core}
         {"Offset loop"}
         {"Loop crossover"                 "dark"                              dc_loop      "iph_ua_0"     f_unity_khz     max kHz   %.0f core}
