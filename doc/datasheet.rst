@@ -27,8 +27,8 @@ passive corners. In the low range the second stage gets an extra output
 drive, so the TIA stays linear beyond the top of the range. An integrating
 offset loop senses the post-amplifier's output and sources the average
 photocurrent into the TIA inputs, so the slicer sits at the centre of the
-eye with no trim. After a wake its fast transconductor centres the slicer
-from the TIA's outputs before data are reported, and a rescue comparator
+eye with no trim. After a wake its fast transconductor centres the TIA's
+outputs before data are reported, and a rescue comparator
 on the TIA inputs brings it back from either rail. The photodiode's anode
 returns through a diode-connected nmos whose 1:1 copy drives a hysteretic
 light detector, and a sequencer on the chip's 25 MHz clock debounces the
@@ -86,7 +86,7 @@ low_range      input      range select, synchronised by two flops
 burst          input      static burst-mode select, synchronised by two flops
 rx_en          output     to the analog enable
 fast           output     to the offset loop, high in the first part of SETTLE
-light          output     light present and slicer centred, high in ACTIVE
+light          output     light present and acquisition done, high in ACTIVE
 =============  =========  ===========================================================
 
 3. Operating conditions
@@ -748,6 +748,10 @@ Figures from signoff run signoff/lomfiberfrontend.toml at commit 6dcaae4.
 
 .. characteristics end
 
+The residual offset is measured in the dark with rx_en high. At 150 uA in
+the low range at ss_cold the offset loop's sources run out of headroom on
+some mismatch samples, and the residual offset is then not held.
+
 The transimpedance below comes from the model bench's own AC analysis of
 the whole receiver (transistors, extracted core) at each corner.
 
@@ -821,8 +825,8 @@ GAP held before SLEEP, burst mode                1000    40 us
 ===============================================  ======  ========
 
 Both inputs pass a two-flop synchroniser first. SETTLE starts with the
-offset loop in its fast mode, which centres the slicer from the TIA's
-outputs, and ends it 10 clocks before SETTLE's shortest end, so the slow
+offset loop in its fast mode, which centres the TIA's outputs, and ends
+it 10 clocks before SETTLE's shortest end, so the slow
 loop takes over before data are reported. SETTLE then enters ACTIVE on the
 first synchronised light_raw, because the wake pulls charge from
 ``pd_bias`` and the detector can drop light_raw for up to about 2 us at
@@ -843,7 +847,10 @@ after which the receiver does not wake.
 The detector asserts at about 0.8 uA average photocurrent, below the
 sensitivity of either range, so that a link too weak to receive still
 wakes the receiver. ``light`` therefore means that light is present and
-the offset loop has centred the slicer. Below the range's sensitivity the
+the fast acquisition has centred the TIA's outputs. The post-amplifier's
+own offset is left to the slow loop, which removes it over the
+microseconds after light, so on a mismatched part the first data after
+light can sit off centre. Below the range's sensitivity the
 data arrive with an error rate above 1e-12, which the model's curves in
 section 4 give.
 

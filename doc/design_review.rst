@@ -439,6 +439,13 @@ The table below keeps one line a finding.
        fingers' mismatch.
      - Row ``offset_schematic``: 6.59 / 6.70 / 7.49 mV at tt / ss_cold /
        ff_hot.
+   * - R37
+     - The datasheet left the noise's output node, the offset's light and
+       what ``light`` guarantees open.
+     - minor
+     - Conditions name outp - outn, dark with rx_en high, and acquisition
+       done.
+     - Datasheet, sections 2, 4 and 5 (documents only).
 
 2. Link runs
 ------------

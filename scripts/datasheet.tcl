@@ -31,7 +31,7 @@ namespace eval datasheet {
         {"-3 dB bandwidth, high range"    "4 pF photodiode"                   tia_ac       ""             bw_mhz          min MHz   %.0f core}
         {"Transimpedance, low range"      "10 MHz, 4 pF photodiode"           tia_ac       ""             zt_low_dbohm    min dBohm %.1f core}
         {"-3 dB bandwidth, low range"     "4 pF photodiode"                   tia_ac       ""             bw_low_mhz      min MHz   %.0f core}
-        {"Input-referred noise"           "1 kHz to 250 MHz, high range"      noise        ""             in_rms_na       max nA    %.1f core}
+        {"Input-referred noise"           "1 kHz to 250 MHz, high range, 2 uA, referred from outp - outn" noise "" in_rms_na max nA %.1f core}
         {"Input-referred noise"           "as above, 1.62 V"                  noise        "vdd_1.62"     in_rms_na       max nA    %.1f core}
         {"Chain bandwidth, high range"    "TIA and post-amplifier, 2 uA"      decision     ""             bw_high_mhz     min MHz   %.0f core}
         {"Chain bandwidth, low range"     "TIA and post-amplifier, 10 uA"     decision     ""             bw_low_mhz      min MHz   %.0f core}
@@ -48,7 +48,7 @@ namespace eval datasheet {
         {"Eye height, low range"          "100 uApp PRBS7, 250 Mb/s"          eye_low      ""             height_mv       min mV    %.0f core}
         {"Eye width, low range"           "100 uApp PRBS7, 250 Mb/s"          eye_low      ""             width_ui        min UI    %.2f core}
         {"Residual output offset"         "nominal devices, dark"             offset       ""             vos_mv          max mV    %.2f core}
-        {"Residual output offset"         "schematic mismatch, mean and 3 sigma, 30 samples" rows "offset_schematic" vos_mv - mV %.2f schematic}
+        {"Residual output offset"         "schematic mismatch, dark, rx_en high, mean and 3 sigma, 30 samples" rows "offset_schematic" vos_mv - mV %.2f schematic}
         {"Residual output offset"         "as above, TIA and post-amplifier extracted" rows "offset offset_extremes" vos_mv - mV %.2f core}
         {"Supply sensitivity"             "high range, 2 uA, worst of 100 kHz to 100 MHz" supply "" supply_ua_per_v max uA/V %.1f core}
         {"Offset loop"}
