@@ -46,8 +46,14 @@ The table below is the row summary of the last `signoff run
 signoff/lomfiberfrontend.toml` (tt, ss_cold and ff_hot, with 30 fixed-seed
 mismatch samples at tt for the locked offset and detector rows and at
 ss_cold and ff_hot for the project's rows over mismatch), copied by `make
-results`. The TIA and the post-amplifier cell are drawn, and every row is
-simulated on their extracted netlists (capacitance only). The bias, offset
+results`. The TIA and the post-amplifier cell are drawn, and every row but
+one is simulated on their extracted netlists (capacitance only). The
+specification states the residual offset on the schematic with its
+mismatch, so the row offset_schematic runs the offset deck with every
+block from its schematic (`scripts/schematic_bench.tcl`). It gives the
+requirement's figure: 6.59, 6.70 and 7.49 mV (mean and 3 sigma of 30
+samples at tt, ss_cold and ff_hot), while the locked offset row and
+offset_extremes give the extracted core's. The bias, offset
 loop and light detector are still schematics with estimated wire loads,
 which is why signoff words each status as met on the schematic. The model,
 sequencer and flow rows come from the project's own commands (the model
@@ -299,7 +305,7 @@ No row uses them, so `signoff run` does not run them.
 | `model/` | The receiver's real-number model (SystemVerilog) |
 | `flow/` | The sequencer's settings and constraints for the stock flow |
 | `bench/` | ngspice testbenches, the photodiode model, the generated PRBS7 stimuli, and the sequencer's Icarus testbenches in `bench/seq/` |
-| `scripts/` | Stimulus generator, measurements, model bench, flow script, datasheet tables and curves (Tcl), layout pictures (Python) |
+| `scripts/` | Stimulus generator, measurements, model bench, the schematic bench runner, flow script, datasheet tables and curves (Tcl), layout pictures (Python) |
 | `signoff/` | Sign-off configurations (the receiver and each drawn cell), the locked limits and the open items |
 | `crossings/` | The configuration that adds the crossing corners, outside CI |
 | `tests/` | Measurement tests, their input cases, and planted faults |
