@@ -834,10 +834,13 @@ deck of 2.18 were scratch decks run the same way and are not committed.
    and the cell's has one instance a finger). Every such line now has
    ``mult=N`` beside ``m=N``, with no other change: 6.59, 6.70 and
    7.49 mV at tt, ss_cold and ff_hot (``signoff sim`` of
-   offset_schematic, 30 samples). Nominal runs do not read ``mult``, so
-   the supply sensitivity stays 14.71 uA/V at ss_cold. The offset rows
-   on the extracted core went to 6.67 mV at tt and -6.64 and -7.45 mV
-   at ss_cold and ff_hot, and the detector rows over mismatch held.
+   offset_schematic, 30 samples). The kit reads ``mult`` only in its
+   mismatch terms, which nominal runs switch off: the supply sensitivity
+   stays 14.71 uA/V at ss_cold and the nominal offset -1.19 mV at ff_hot,
+   while transient figures of the next sign-off moved by up to 0.6 %
+   (settle after a 20 uA step, 2.37 to 2.38 us). The offset rows on the
+   extracted core went to 6.67 mV at tt and -6.64 and -7.45 mV at
+   ss_cold and ff_hot, and the detector rows over mismatch held.
 
 3. Light detector and bias
 --------------------------

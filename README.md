@@ -58,9 +58,9 @@ loop and light detector are still schematics with estimated wire loads,
 which is why signoff words each status as met on the schematic. The model,
 sequencer and flow rows come from the project's own commands (the model
 bench fits its parameters at each corner on the same netlists). The run
-was made on a clean clone of commit 6dcaae4 by `.ci/run` with an empty
+was made on a clean clone of commit 51b50d1 by `.ci/run` with an empty
 HOME, which ended SIGNOFF OPEN for the receiver's configuration, SIGNOFF
-PASS for both drawn cells and "250 passed, 0 failed" in 40 minutes 25
+PASS for both drawn cells and "260 passed, 0 failed" in 19 minutes 49
 seconds on 8 cores. Two items stand open in `signoff/pending`: the supply
 sensitivity at ss_cold and ff_hot (14.71 and 13.78 uA/V against 10) and
 the planted fault of the rescue comparator, which no row catches since
@@ -75,7 +75,7 @@ the sensitivity at ff_hot against -22.6 dBm (design notes, section 1.6).
 | High-range mid-band TIA transimpedance, 4 pF photodiode | tia_ac.zt_dbohm | at least 60 | 66.149 | dBohm | ff_hot | 66.149 | 68.42 | met on the schematic |
 | High-range TIA -3 dB bandwidth, 4 pF photodiode | tia_ac.bw_mhz | at least 175 | 319.17 | MHz | ss_cold | 319.17 | 617.73 | met on the schematic |
 | Input-referred noise, 1 kHz to 250 MHz, high range (.noise estimate) | noise.in_rms_na | at most 250 | 176.81 | nA | ff_hot | 160.15 | 176.81 | met on the schematic |
-| Residual differential output offset, closed loop, no trim, mean and 3 sigma | offset.vos_mv | at least -15, at most 15 | 7.1315 | mV | tt, 3sigma of 30 samples | -6.4125 | 7.1315 | met on the schematic |
+| Residual differential output offset, closed loop, no trim, mean and 3 sigma | offset.vos_mv | at least -15, at most 15 | 6.6695 | mV | tt, 3sigma of 30 samples | -6.093 | 6.6695 | met on the schematic |
 | High-range eye width, 4 uApp PRBS7 at 250 Mb/s | eye_high.width_ui | at least 0.7 | 0.9844 | UI | tt | 0.9844 | 1 | met on the schematic |
 | High-range differential eye height, 4 uApp PRBS7 at 250 Mb/s | eye_high.height_mv | at least 100 | 856.35 | mV | ff_hot | 856.35 | 1375 | met on the schematic |
 | Low-range eye width, 100 uApp PRBS7 at 250 Mb/s | eye_low.width_ui | at least 0.6 | 0.9844 | UI | ss_cold | 0.9844 | 1 | met on the schematic |
@@ -106,8 +106,8 @@ the sensitivity at ff_hot against -22.6 dBm (design notes, section 1.6).
 | No wake-up in the 20 us of darkness after the checked period | link.dark_wakeups | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The reset in the reset bench lands while the receiver is awake in the dark | reset_dark.awake_at_reset | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | No wake-up in the dark after a reset while awake, with the sequencer on transistors | reset_dark.dark_wakeups | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Offset loop settles within SETTLE (256 clocks at 25 MHz) from sleep with C_int at either rail, and across light steps in each range | settle.settle_us | at most 10.24 | 2.9586 | us | ss_cold low=1 x_start=vdd | 1.4163 | 2.9586 | met on the schematic |
-| Offset loop settles within SETTLE after low_range changes at 10 uA average light, high to low and low to high | settle.settle_us | at most 10.24 | 2.9505 | us | ss_cold change=1 low=1 | 1.4978 | 2.9505 | met on the schematic |
+| Offset loop settles within SETTLE (256 clocks at 25 MHz) from sleep with C_int at either rail, and across light steps in each range | settle.settle_us | at most 10.24 | 2.9607 | us | ss_cold low=1 x_start=0 | 1.4163 | 2.9607 | met on the schematic |
+| Offset loop settles within SETTLE after low_range changes at 10 uA average light, high to low and low to high | settle.settle_us | at most 10.24 | 2.9607 | us | ss_cold change=1 low=1 | 1.4978 | 2.9607 | met on the schematic |
 | Input-referred noise, 1 kHz to 250 MHz, high range (.noise estimate), at the lowest supply | noise.in_rms_na | at most 250 | 190.77 | nA | ff_hot vdd=1.62 | 160.15 | 190.77 | met on the schematic |
 | High-range eye width at the top of the range, 40 uApp PRBS7 at 250 Mb/s | eye_top.width_ui | at least 0.7 | 0.9844 | UI | ss_cold | 0.9844 | 1 | met on the schematic |
 | High-range differential eye height at the top of the range, 40 uApp PRBS7 at 250 Mb/s | eye_top.height_mv | at least 100 | 1648.3 | mV | ss_cold | 1648.3 | 1885.7 | met on the schematic |
@@ -128,15 +128,15 @@ the sensitivity at ff_hot against -22.6 dBm (design notes, section 1.6).
 | Eye width over the first PRBS7 period after light, top of the high range | link.eye_width_ui | at least 0.9 | 0.9531 | UI | ff_hot ipp=40u record=12u | 0.9531 | 0.9688 | met on the schematic |
 | Eye width over the first PRBS7 period after light, both ends of the low range | link.eye_width_ui | at least 0.9 | 0.9531 | UI | ss_cold ipp=20u low=1 record=12u | 0.9531 | 0.9688 | met on the schematic |
 | Differential eye height over the first PRBS7 period after light, high range at 4 uApp | link.eye_height_mv | at least 100 | 844.82 | mV | ff_hot | 844.82 | 1363.2 | met on the schematic |
-| Differential eye height over the first PRBS7 period after light, top of the high range | link.eye_height_mv | at least 100 | 1630.1 | mV | ss_cold ipp=40u record=12u | 1630.1 | 1886 | met on the schematic |
-| Differential eye height over the first PRBS7 period after light, both ends of the low range | link.eye_height_mv | at least 100 | 733.87 | mV | ff_hot ipp=20u low=1 record=12u | 733.87 | 1887.9 | met on the schematic |
+| Differential eye height over the first PRBS7 period after light, top of the high range | link.eye_height_mv | at least 100 | 1630.1 | mV | ss_cold ipp=40u record=12u | 1630.1 | 1885.8 | met on the schematic |
+| Differential eye height over the first PRBS7 period after light, both ends of the low range | link.eye_height_mv | at least 100 | 733.97 | mV | ff_hot ipp=20u low=1 record=12u | 733.97 | 1888.1 | met on the schematic |
 | Burst mode: every bit of the first PRBS7 period after each rise of light correct, summed over the bursts | burst.bit_errors | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Burst mode: light rises within 3 us of the start of each burst after the first | burst.preamble_us | at most 3 | 2.8256 | us | ss_cold | 2.7054 | 2.8256 | met on the schematic |
 | Burst mode: light rises within 5 us of the start of the first burst, from sleep | burst.first_light_us | at most 5 | 2.6654 | us | ss_cold | 2.5456 | 2.6654 | met on the schematic |
 | Burst mode: rx_en stays high through the dark gaps | burst.rx_en_falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Light detector releases after 10 us of 20 uA average light, awake | detect_burst.release_us | at most 1.5 | 1.2367 | us | ss_cold | 0.73774 | 1.2367 | met on the schematic |
 | Light detector asserts at 2 uA average light after a 2 us gap that follows a loud burst, awake | detect_burst.assert_us | at most 1.2 | 0.43844 | us | ss_cold | 0.37875 | 0.43844 | met on the schematic |
-| Light detector releases after 10 us of 20 uA average light, awake, over mismatch | detect_burst.release_us | at most 1.5 | 1.4164 | us | ss_cold sample 4 | 0.65767 | 1.4164 | met on the schematic |
+| Light detector releases after 10 us of 20 uA average light, awake, over mismatch | detect_burst.release_us | at most 1.5 | 1.4164 | us | ss_cold sample 4 | 0.66439 | 1.4164 | met on the schematic |
 | light_raw stays high under light while rx_en rises and the awake standing current switches on | detect_burst.wake_drop_us | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Offset loop settles awake from C_int at either rail or at the sleep hold, dark and at the top of each range | rail_start.settle_us | at most 10.24 | 5.4928 | us | ss_cold iph_ua=0 x_start=0 | 0.5428 | 5.4928 | met on the schematic |
 | Final output offset awake from C_int at either rail or at the sleep hold, dark and at the top of each range | rail_start.vos_mv | at least -15, at most 15 | -1.2311 | mV | ff_hot iph_ua=0 x_start=0 | -1.2311 | 0.33547 | met on the schematic |
@@ -145,11 +145,12 @@ the sensitivity at ff_hot against -22.6 dBm (design notes, section 1.6).
 | Offset cancellation loop phase margin at the top of the high range | dc_loop.pm_deg | at least 45 | 77.732 | deg | tt iph_ua=20 low=0 | 77.732 | 79.662 | met on the schematic |
 | Offset loop phase margin in fast mode, dark and at the top of the high range | dc_loop.pm_deg | at least 45 | 88.48 | deg | ff_hot fast=1 iph_ua=20 low=0 | 88.48 | 106.87 | met on the schematic |
 | Offset loop phase margin in fast mode at the top of the low range | dc_loop.pm_deg | at least 45 | 79.845 | deg | ff_hot fast=1 iph_ua=150 low=1 | 79.845 | 112.72 | met on the schematic |
-| Offset loop settles within SETTLE from sleep with C_int at either rail, and across a step to 20 uA and back in the high range | settle.settle_us | at most 10.24 | 2.3656 | us | tt low=0 step_ua=20 x_start=vdd | 1.7595 | 2.3656 | met on the schematic |
+| Offset loop settles within SETTLE from sleep with C_int at either rail, and across a step to 20 uA and back in the high range | settle.settle_us | at most 10.24 | 2.3799 | us | tt low=0 step_ua=20 x_start=vdd | 1.7595 | 2.3799 | met on the schematic |
 | Low range: lowest incremental transimpedance over +-200 uA of input error, as a share of its value at zero error | tia_overload.zt_overload_ratio | at least 0.5 | 0.77621 |  | ss_cold vdd=1.62 | 0.77621 | 0.97786 | met on the schematic |
 | Low range: rise of outp - outn at +200 uA of input error, half of 200 uA through 400 ohm | tia_overload.out_plus_mv | at least 40 | 69.058 | mV | ff_hot vdd=1.62 | 69.058 | 91.904 | met on the schematic |
 | Low range: fall of outp - outn at -200 uA of input error, half of 200 uA through 400 ohm | tia_overload.out_minus_mv | at least 40 | 66.682 | mV | ff_hot vdd=1.62 | 66.682 | 89.604 | met on the schematic |
-| Residual differential output offset, closed loop, no trim, mean and 3 sigma, at the extreme corners | offset.vos_mv | at least -15, at most 15 | -7.7918 | mV | ff_hot, 3sigma of 30 samples | -7.7918 | 6.8997 | met on the schematic |
+| Residual differential output offset, closed loop, no trim, mean and 3 sigma, at the extreme corners | offset.vos_mv | at least -15, at most 15 | -7.4538 | mV | ff_hot, 3sigma of 30 samples | -7.4538 | 6.3871 | met on the schematic |
+| Residual differential output offset over schematic mismatch, every block from its schematic, dark, rx_en high, mean and 3 sigma | offset_schematic.vos_mv | at least -15, at most 15 | -7.4911 | mV | ff_hot, 3sigma of 30 samples | -7.4911 | 6.5904 | met on the schematic |
 | Light detector asserts at the weakest average light of each range, over mismatch, at the extreme corners | detect.light_raw | at least 1 | 1 |  | ss_cold iph_ua=1.5 sample 1 | 1 | 1 | met on the schematic |
 | A dark receiver with rx_en high never reports light, over mismatch, at the extreme corners | offset.light_raw | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | Light detector releases once the light has gone, over mismatch | detect.light_raw_dark | at most 0 | 0 |  | tt iph_ua=1.5 sample 1 | 0 | 0 | met on the schematic |
