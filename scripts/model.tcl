@@ -99,13 +99,7 @@ proc model::includes {} {
 
 interp alias {} model::simulate {} spice::simulate
 
-# A name = value line that a deck echoed into its log
-proc model::logged {log name} {
-    if {![regexp -line "^$name = (\\S+)\\s*\$" $log -> value] || ![fit::is_number $value]} {
-        error "the log gives no value for $name"
-    }
-    return $value
-}
+interp alias {} model::logged {} spice::logged
 
 # ============================================================================
 # Block simulations

@@ -15,12 +15,9 @@
 #       -schematics {cells/tia.spice ...} -print {vos_mv light_raw}
 
 source [file join [file dirname [info script]] options.tcl]
-source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] spice.tcl]
 
-namespace eval schematic_bench {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
-}
+namespace eval schematic_bench {}
 
 # The deck as run: its title, then signoff's header and netlist and the
 # drawn blocks' schematics, then its own lines. A name in settings (lower
@@ -50,11 +47,7 @@ proc schematic_bench::deck_text {deck schematics header netlist settings} {
 proc schematic_bench::figures {log names} {
     set result {}
     foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log -> value]
-            || ![fit::is_number $value]} {
-            error "the log gives no number for $name"
-        }
-        lappend result $name $value
+        lappend result $name [spice::logged $log $name]
     }
     return $result
 }

@@ -6,6 +6,8 @@
 # $SIGNOFF_DIR. ngspice is started there with signoff's own start-up lines,
 # which change the results of a plain run.
 
+source [file join [file dirname [info script]] fit.tcl]
+
 namespace eval spice {}
 
 proc spice::env {name} {
@@ -46,4 +48,12 @@ proc spice::simulate {name text outputs} {
         }
     }
     return $log
+}
+
+# A name = value line that a deck echoed into its log
+proc spice::logged {log name} {
+    if {![regexp -line "^$name = (\\S+)\\s*\$" $log -> value] || ![fit::is_number $value]} {
+        error "the log gives no value for $name"
+    }
+    return $value
 }

@@ -40,11 +40,11 @@ test figures-read {each named figure is read from the log} -body {
 
 test figures-missing {a figure that the log does not give fails} -body {
     schematic_bench::figures "vos = -1.2e-3\n" vos_mv
-} -returnCodes error -result {the log gives no number for vos_mv}
+} -returnCodes error -result {the log gives no value for vos_mv}
 
 test figures-garbled {a figure that is no number fails} -body {
     schematic_bench::figures "vos_mv = nan\n" vos_mv
-} -returnCodes error -result {the log gives no number for vos_mv}
+} -returnCodes error -result {the log gives no value for vos_mv}
 
 test outside-signoff {run outside signoff, the bench fails on its environment} -body {
     set saved [array get ::env SIGNOFF_*]
